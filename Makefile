@@ -1,11 +1,13 @@
-CELLS := csp schmitt core lpf integrator hold bias ctrl calinj
+CELLS := csp schmitt core sink_bias lpf integrator hold bias ctrl calinj
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist test bench event signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlist layout test bench event signoff crossings clean
 
 all: netlist
 
@@ -22,17 +24,31 @@ build/netlist/%.spice: xschem/%.sch
 	  build/xschem/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1
+	@grep -E '^core:|DRC errors' build/layout/core.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+doc/core_layout.png: build/layout/core.gds doc/plot_core_layout.py
+	klayout -zz -r doc/plot_core_layout.py -rd gds=build/layout/core.gds -rd png=$@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-bench: netlist
+bench: netlist layout
 	signoff sim signoff/channel.toml $(BENCH) --corner $(or $(CORNER),tt)
 
-event: netlist
+event: netlist layout
 	signoff sim signoff/channel.toml function --corner tt
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/channel.toml
+
+crossings: netlist layout
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

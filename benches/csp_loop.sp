@@ -18,10 +18,11 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 xcsp avdd 0 ib_csp amp_in in csp_out fb_on csp
-xcore avdd 0 ib_core in csp_out lpf_end sum sink_en t0 t1 t2 t3 core
+xcore 0 in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
+xsinkbias avdd 0 ib_core in sink_en t0 t1 t2 t3 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
 xcal cal_in in calinj
 rcal cal_in 0 50
-xsch avdd 0 ib_sch csp_out rst schmitt
+xsch avdd 0 ib_sch csp_out rst slow schmitt
 xlpf avdd 0 ib_lpf csp_out lpf_end arm lpf
 cload csp_out 0 1p
 crst rst 0 10f

@@ -6,13 +6,15 @@
 .param caux_w=96.5u caux_l=96.5u
 .csparam caux_units=1
 .csparam half={vdd/2}
+.csparam half_dig={vdd_dig/2}
 vcref cref 0 pwl(0 0 10n 1)
 xcref cref 0 cap_cmim w={caux_w} l={caux_l}
 
 .option method=gear
 .control
-save v(aux_out) v(csp_out) v(xchan.strobe) i(vcref)
-tran 2n 2.8u
+save v(aux_out) v(csp_out) v(xchan.strobe) v(busy) i(vcref)
+* on past SW_AUX closing, where a second busy pulse would show
+tran 2n 3.2u
 meas tran cunit integ i(vcref) from=0 to=20n
 meas tran vbase find v(aux_out) at=0.398u
 meas tran tstrobe when v(xchan.strobe)=half rise=1
@@ -27,5 +29,12 @@ echo "ideal_v = $&ideal"
 echo "caux_pf = $&caux_pf"
 echo "strobe_us = $&tstrobe"
 echo "ft_error_pct = $&error"
+
+* busy pulses of the one event
+let busy_high = v(busy) gt half_dig
+let samples = length(busy_high)
+let busy_rises = busy_high[1,samples-1] gt busy_high[0,samples-2]
+let pulses = mean(busy_rises)*length(busy_rises)
+echo "busy_pulses = $&pulses"
 .endc
 .end

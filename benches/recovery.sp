@@ -8,12 +8,12 @@ ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
 .option method=gear
 .control
 save v(csp_out) v(event) v(xchan.rst) v(xchan.strobe) v(aux_out) v(busy)
-save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.xcore.y1) v(xchan.xcore.vcas2) v(xchan.xcore.cg) v(xchan.xcore.x1)
+save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
 tran 2n 5.9u
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)
-wrdata stress.txt v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.xcore.y1) v(xchan.xcore.vcas2) v(xchan.xcore.cg) v(xchan.xcore.x1)
+wrdata stress.txt v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
 * the input device, sw_f, the bypass across r_f and sink 1
 echo "v(in) v(xchan.xcsp.d1)" >> stress_pairs.txt
 echo "v(in) v(avdd)" >> stress_pairs.txt
@@ -28,19 +28,19 @@ echo "v(xchan.xcsp.swm) v(xchan.xcsp.vmid)" >> stress_pairs.txt
 echo "v(xchan.xcsp.rsw) v(xchan.xcsp.fco)" >> stress_pairs.txt
 echo "v(xchan.xcsp.rsw) v(xchan.xcsp.st)" >> stress_pairs.txt
 echo "v(xchan.xcsp.fco) v(xchan.xcsp.st)" >> stress_pairs.txt
-echo "v(in) v(xchan.xcore.vcas2)" >> stress_pairs.txt
-echo "v(in) v(xchan.xcore.y1)" >> stress_pairs.txt
-echo "v(xchan.xcore.vcas2) v(xchan.xcore.y1)" >> stress_pairs.txt
-echo "v(xchan.xcore.y1) v(xchan.xcore.cg)" >> stress_pairs.txt
-echo "v(xchan.xcore.y1) v(xchan.xcore.x1)" >> stress_pairs.txt
+echo "v(in) v(xchan.xsinkbias.vcas2)" >> stress_pairs.txt
+echo "v(in) v(xchan.y1)" >> stress_pairs.txt
+echo "v(xchan.xsinkbias.vcas2) v(xchan.y1)" >> stress_pairs.txt
+echo "v(xchan.y1) v(xchan.cg)" >> stress_pairs.txt
+echo "v(xchan.y1) v(xchan.xcore.x1)" >> stress_pairs.txt
 
 
 * second event 0.3 us after the first reset ends
 alterparam q1 = 10p
 alterparam qpile = 10p
-alterparam tpile = 1.7u
+alterparam tpile = 2.15u
 reset
-tran 2n 3.8u
+tran 2n 4.5u
 unlet tend2 tstrobe vbase vtop
 meas tran tend2 when v(xchan.rst)=half fall=2
 meas tran tstrobe when v(xchan.strobe)=half rise=1

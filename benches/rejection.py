@@ -1,26 +1,36 @@
-"""Baseline rejection of the channel, trimmed and untrimmed.
-
-The trimmed code is a linear estimate from a block run of the sinks (I_res2/I_res1 at codes 0 and 15),
-until the calibration search runs on the model. With a mismatch seed only the trimmed pair runs, and the
-flat-top slope is taken as V_FT(10 pC)/10 pC.
-"""
+import argparse
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.rejection import nearest_code, rejection_pct, slope_per_pc  # noqa: E402
+from measure.rejection import (best_code, leak_pct, next_code, null_code, rejection_pct,  # noqa: E402
+                               slope_per_pc, trim_code)
 from measure.waves import MeasureError  # noqa: E402
 
 EVENT = 10e-12
-levels = {}
 TARGET_Q0 = 1.0e-12
+UNTRIMMED = 8
+TRIM_STEP = 0.01
 C_F_UNITS = 4
 C_F_UNIT = "w=12.9u l=12.9u"
+BASELINE_START = 0.3e-6
+QUIET_LEAD = 10e-9
+DIP_LEAD = 2e-9
+HOLD_TIME = 2.5e-6
+
+
+@dataclass
+class FlatTop:
+    height: float
+    level: float
+    residue: float
+    q0: float
 
 
 def environment(name):
@@ -62,99 +72,234 @@ def figure(output, name, run_name):
         raise MeasureError(f"run {run_name}: {name} is not a number") from None
 
 
-def sink_ratios():
-    with open(os.path.join(ROOT, "benches", "blocks", "sinks.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    output = run("sinks", body)
-    return figure(output, "ratio_c0", "sinks"), figure(output, "ratio_c15", "sinks")
+class Channel:
+    """Whole-channel runs of one corner and sample, two at a time, each run once."""
 
+    def __init__(self, strip, event_time):
+        self.strip = strip
+        self.event_time = event_time
+        self.pool = ThreadPoolExecutor(max_workers=2)
+        self.futures = {}
 
-def channel_run(name, code, q1, q0, stop="2.6u"):
-    body = f"""
+    def close(self):
+        self.pool.shutdown(cancel_futures=True)
+
+    @property
+    def count(self):
+        return len(self.futures)
+
+    def submit(self, name, function, *args):
+        if name not in self.futures:
+            self.futures[name] = self.pool.submit(function, name, *args)
+        return self.futures[name]
+
+    def event(self, code, charge=EVENT):
+        name = f"event_c{code}" if charge == EVENT else f"event_{charge * 1e12:.0f}pc_c{code}"
+        return self.submit(name, self.flat_top, code, charge, 0.0, BASELINE_START)
+
+    def baseline(self, label, code, q0, baseline_time):
+        return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, baseline_time)
+
+    def sizing(self, label, baseline_time):
+        return self.submit(f"{label}_sizing", self.baseline_charge, baseline_time)
+
+    def deck(self, code, q1, q0, baseline_time, stop):
+        quiet = baseline_time - QUIET_LEAD
+        dip = self.event_time - DIP_LEAD
+        return f"""
 .include {ROOT}/benches/harness.inc
-.param code={code} q1={q1} q0={q0}
+.param code={code} q1={q1:.6g} q0={q0:.6g} cstrip={self.strip:.6g}
+.param tev={self.event_time:.6g} tbl={baseline_time:.6g}
 vcref cref 0 pwl(0 0 10n 1)
 xcref cref 0 cap_cmim {C_F_UNIT}
 .csparam half={{vdd/2}}
 .option method=gear
 .control
 save v(aux_out) v(csp_out) v(xchan.strobe) v(xchan.rst) i(vcref)
-tran 2n {stop}
+tran 2n {stop:.6g}
 meas tran cunit integ i(vcref) from=0 to=20n
-meas tran vrest find v(csp_out) at=0.29u
-meas tran vdip find v(csp_out) at=0.398u
+meas tran vrest find v(csp_out) at={quiet:.6g}
+meas tran vdip find v(csp_out) at={dip:.6g}
 let cf = -cunit*{C_F_UNITS}
 let q0_measured = cf*(vrest - vdip)
 echo "q0_measured = $&q0_measured"
 if {1 if q1 > 0 else 0}
-  meas tran vbase find v(aux_out) at=0.398u
-  meas tran vquiet find v(aux_out) at=0.29u
+  meas tran vbase find v(aux_out) at={dip:.6g}
+  meas tran vquiet find v(aux_out) at={quiet:.6g}
   meas tran treset when v(xchan.rst)=half rise=1
   meas tran tstrobe when v(xchan.strobe)=half rise=1
   meas tran vtop find v(aux_out) at=tstrobe
   let height = vtop - vbase
   let level = vtop - vquiet
+  let residue = vbase - vquiet
   echo "treset = $&treset"
   echo "height = $&height"
   echo "level = $&level"
+  echo "residue = $&residue"
 end
 .endc
 """
-    output = run(name, body)
-    q0_measured = figure(output, "q0_measured", name)
-    if q1 == 0:
-        return None, q0_measured
-    if figure(output, "treset", name) < 0.395e-6:
-        raise MeasureError(f"run {name}: a reset started before the event")
-    levels[name] = figure(output, "level", name)
-    return figure(output, "height", name), q0_measured
+
+    def flat_top(self, name, code, q1, q0, baseline_time):
+        output = run(name, self.deck(code, q1, q0, baseline_time, self.event_time + HOLD_TIME))
+        if figure(output, "treset", name) < self.event_time - 5e-9:
+            raise MeasureError(f"run {name}: a reset started before the event")
+        measured = figure(output, "q0_measured", name)
+        if q0 > 0 and abs(measured - TARGET_Q0) > 0.03 * TARGET_Q0:
+            raise MeasureError(f"run {name}: Q0 = {measured * 1e12:.3f} pC, not 1.0 pC within 3%")
+        return FlatTop(figure(output, "height", name), figure(output, "level", name),
+                       figure(output, "residue", name), measured)
+
+    def baseline_charge(self, name, baseline_time):
+        # the csp is linear at a baseline's size, so one run scales the injected charge
+        output = run(name, self.deck(UNTRIMMED, 0, TARGET_Q0, baseline_time, self.event_time))
+        measured = figure(output, "q0_measured", name)
+        if measured <= 0:
+            raise MeasureError(f"run {name}: the baseline did not move csp_out")
+        return TARGET_Q0 * TARGET_Q0 / measured
 
 
-def baseline_scale():
-    _, measured = channel_run("sizing", 8, 0, TARGET_Q0, stop="0.4u")
-    if measured <= 0:
-        raise MeasureError("the baseline did not move csp_out")
-    return TARGET_Q0 * TARGET_Q0 / measured
+class Search:
+    """Flat-top differences D(code) for one baseline age."""
+
+    def __init__(self, channel, label, baseline_time):
+        self.channel = channel
+        self.label = label
+        self.baseline_time = baseline_time
+        self.q0 = channel.sizing(label, baseline_time)
+        self.differences = {}
+        self.baselines = {}
+
+    def measure(self, *codes):
+        pending = {}
+        for code in codes:
+            if code not in self.differences and code not in pending:
+                pending[code] = (self.channel.event(code),
+                                 self.channel.baseline(self.label, code, self.q0.result(), self.baseline_time))
+        for code, (event, baseline) in pending.items():
+            self.baselines[code] = baseline.result()
+            self.differences[code] = self.baselines[code].height - event.result().height
+
+    def step(self, code):
+        # one code moves I_res2 by 1%, and so the Q0 term by about 1% of Q0
+        slope = self.channel.event(code).result().height / (EVENT * 1e12)
+        return TRIM_STEP * self.baselines[code].q0 * 1e12 * slope
+
+    def second_code(self, code):
+        return next_code(code, self.differences[code], self.step(code))
+
+    def null(self):
+        closest = sorted(self.differences, key=lambda code: abs(self.differences[code]))[:2]
+        if len(closest) < 2:
+            raise MeasureError(f"{self.label}: the null needs two codes")
+        first, second = closest
+        return null_code(first, self.differences[first], second, self.differences[second])
+
+    def trim(self):
+        # secant from the untrimmed code and the code that the trim step predicts, then its nearest code
+        self.measure(UNTRIMMED)
+        second = self.second_code(UNTRIMMED)
+        self.measure(second)
+        nearest = trim_code(null_code(UNTRIMMED, self.differences[UNTRIMMED],
+                                      second, self.differences[second]))
+        self.measure(nearest)
+
+        # the secant through the nearest code and its closest partner may put the null past it
+        partner = min((code for code in self.differences if code != nearest),
+                      key=lambda code: (abs(code - nearest), code))
+        target = trim_code(null_code(nearest, self.differences[nearest],
+                                     partner, self.differences[partner]))
+        if target != nearest:
+            self.measure(nearest + (1 if target > nearest else -1))
+        return best_code(self.differences)
+
+    def leaks(self, slope):
+        return {code: leak_pct(self.differences[code], self.baselines[code].q0 * 1e12, slope)
+                for code in sorted(self.differences)}
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def strip_10p():
+    channel = Channel(10e-12, BASELINE_START + 0.1e-6)
+    try:
+        search = Search(channel, "baseline", BASELINE_START)
+        code = search.trim()
+        event = channel.event(code).result()
+        slope = slope_per_pc(event.height, channel.event(code, EVENT + 1e-12).result().height)
+        trimmed = search.baselines[code]
+        untrimmed = search.baselines[UNTRIMMED]
+        untrimmed_event = channel.event(UNTRIMMED).result()
+        null = search.null()
+        leaks = search.leaks(slope)
+    finally:
+        channel.close()
+
+    report("code", code)
+    report("null_code", null)
+    report("q0_pc", trimmed.q0 * 1e12)
+    report("slope_mv_per_pc", slope * 1e3)
+    report("trimmed_pct", rejection_pct(event.height, trimmed.height, trimmed.q0 * 1e12, slope))
+    # the same figure on aux_out's level above its quiet value, which a baseline left on C_AUX
+    # just before the event would spoil even where V_FT does not
+    report("trimmed_level_pct", rejection_pct(event.level, trimmed.level, trimmed.q0 * 1e12, slope))
+    # code 8 takes the slope of the trimmed code, within about 1% per code of its own
+    report("untrimmed_pct", rejection_pct(untrimmed_event.height, untrimmed.height, untrimmed.q0 * 1e12, slope))
+    report("residue_mv", trimmed.residue * 1e3)
+    for leak_code, leak in leaks.items():
+        report(f"leak_c{leak_code}_pct", leak)
+    report("runs", channel.count)
+
+
+def strip_40p():
+    # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code
+    event_time = BASELINE_START + 1.0e-6
+    channel = Channel(40e-12, event_time)
+    try:
+        old = Search(channel, "baseline", BASELINE_START)
+        recent = Search(channel, "recent", event_time - 0.1e-6)
+        code = old.trim()
+        plus = channel.event(code, EVENT + 1e-12)
+        recent.measure(code)
+        event = channel.event(code).result()
+        slope = slope_per_pc(event.height, plus.result().height)
+        recent.measure(recent.second_code(code))
+        null = old.null()
+        null_recent = recent.null()
+        leaks = old.leaks(slope)
+        leaks_recent = recent.leaks(slope)
+    finally:
+        channel.close()
+
+    trimmed = old.baselines[code]
+    trimmed_recent = recent.baselines[code]
+    report("code", code)
+    report("null_code", null)
+    report("null_code_recent", null_recent)
+    report("q0_pc", trimmed.q0 * 1e12)
+    report("q0_recent_pc", trimmed_recent.q0 * 1e12)
+    report("slope_mv_per_pc", slope * 1e3)
+    report("trimmed_pct", rejection_pct(event.height, trimmed.height, trimmed.q0 * 1e12, slope))
+    report("recent_pct", rejection_pct(event.height, trimmed_recent.height, trimmed_recent.q0 * 1e12, slope))
+    report("residue_mv", trimmed.residue * 1e3)
+    report("residue_recent_mv", trimmed_recent.residue * 1e3)
+    for leak_code, leak in leaks.items():
+        report(f"leak_c{leak_code}_pct", leak)
+    for leak_code, leak in leaks_recent.items():
+        report(f"leak_recent_c{leak_code}_pct", leak)
+    report("runs", channel.count)
 
 
 def main():
-    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
-    ratio0, ratio15 = sink_ratios()
-    code = nearest_code(ratio0, ratio15)
-    q0 = baseline_scale()
-
-    runs = {"event_trim": (code, EVENT, 0), "baseline_trim": (code, EVENT, q0)}
-    if not mismatch:
-        runs.update({"event": (8, EVENT, 0), "event_plus": (8, EVENT + 1e-12, 0), "baseline": (8, EVENT, q0)})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(channel_run, name, *args) for name, args in runs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
-    for name in ("baseline_trim", "baseline"):
-        if name in results:
-            measured = results[name][1]
-            if abs(measured - TARGET_Q0) > 0.03 * TARGET_Q0:
-                raise MeasureError(f"run {name}: Q0 = {measured * 1e12:.3f} pC, not 1.0 pC within 3%")
-
-    if mismatch:
-        slope = results["event_trim"][0] / (EVENT * 1e12)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--strip", choices=["10p", "40p"], default="10p")
+    arguments = parser.parse_args()
+    if arguments.strip == "40p":
+        strip_40p()
     else:
-        slope = slope_per_pc(results["event"][0], results["event_plus"][0])
-    trimmed = rejection_pct(results["event_trim"][0], results["baseline_trim"][0],
-                            results["baseline_trim"][1] * 1e12, slope)
-    print(f"code = {code}")
-    print(f"sink_ratio_c0 = {ratio0:.6g}")
-    print(f"sink_ratio_c15 = {ratio15:.6g}")
-    print(f"q0_pc = {results['baseline_trim'][1] * 1e12:.6g}")
-    print(f"trimmed_pct = {trimmed:.6g}")
-    # the same figure on aux_out's level above its quiet value, which a baseline left on C_AUX
-    # just before the event would spoil even where V_FT does not
-    absolute = rejection_pct(levels["event_trim"], levels["baseline_trim"], results["baseline_trim"][1] * 1e12, slope)
-    print(f"trimmed_level_pct = {absolute:.6g}")
-    if not mismatch:
-        untrimmed = rejection_pct(results["event"][0], results["baseline"][0], results["baseline"][1] * 1e12, slope)
-        print(f"untrimmed_pct = {untrimmed:.6g}")
+        strip_10p()
 
 
 if __name__ == "__main__":

@@ -52,13 +52,17 @@ def enc():
     return figures
 
 
-def recovery():
+def settling():
     wave = read_table(data("recovery.txt"))
     times = column(wave, "time")
     csp = column(wave, "v(csp_out)")
     start = first_above(times, column(wave, "v(event)"), 0.5)
     level = value_before(times, csp, start - 2e-9)
-    figures = {"return_us": 1e6 * last_outside(times, csp, level, 0.01, start)}
+    return {"return_us": 1e6 * last_outside(times, csp, level, 0.01, start)}
+
+
+def recovery():
+    figures = settling()
     stress = read_table(data("stress.txt"))
     with open(data("stress_pairs.txt")) as handle:
         pairs = [tuple(line.split()) for line in handle if line.strip()]
@@ -81,7 +85,8 @@ def startup():
     return {"idle_us": 1e6 * (max(settled, reset_off) - ramp_end)}
 
 
-FIGURES = {"inl": inl, "csp_linearity": csp_linearity, "enc": enc, "recovery": recovery, "startup": startup}
+FIGURES = {"inl": inl, "csp_linearity": csp_linearity, "enc": enc, "recovery": recovery, "return": settling,
+           "startup": startup}
 
 
 def main(argv):

@@ -1,4 +1,9 @@
+import math
+
 from .waves import MeasureError
+
+LOWEST_CODE = 0
+HIGHEST_CODE = 15
 
 
 def slope_per_pc(ft_event, ft_event_plus, step_pc=1.0):
@@ -17,11 +22,72 @@ def rejection_pct(ft_event, ft_event_on_baseline, q0_pc, slope):
     return 100.0 * (1.0 - abs(ft_event_on_baseline - ft_event) / (q0_pc * slope))
 
 
-def nearest_code(ratio_code0, ratio_code15):
-    """Trim code that brings I_res2/I_res1 closest to one, on the line through the ratios
-    measured at codes 0 and 15."""
-    step = (ratio_code15 - ratio_code0) / 15
-    if step <= 0:
-        raise MeasureError("sink ratio does not rise with the code")
-    code = round((1.0 - ratio_code0) / step)
-    return max(0, min(15, code))
+def leak_pct(difference, q0_pc, slope):
+    """Signed Q0 term of the flat-top, in percent of Q0."""
+    if q0_pc <= 0:
+        raise MeasureError("baseline charge not positive")
+    if slope <= 0:
+        raise MeasureError("flat-top slope not positive")
+    return 100.0 * difference / (q0_pc * slope)
+
+
+def _number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite")
+    return number
+
+
+def _code(value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise MeasureError(f"trim code is not an integer: {value!r}")
+    if not LOWEST_CODE <= value <= HIGHEST_CODE:
+        raise MeasureError(f"trim code {value} outside {LOWEST_CODE} to {HIGHEST_CODE}")
+    return value
+
+
+def null_code(code_a, difference_a, code_b, difference_b):
+    """Fractional code where the line through two (code, D) points crosses zero, unclipped."""
+    code_a, code_b = _code(code_a), _code(code_b)
+    difference_a = _number(difference_a, "flat-top difference")
+    difference_b = _number(difference_b, "flat-top difference")
+    if code_a == code_b:
+        raise MeasureError(f"two differences at the same code {code_a}")
+    step = (difference_b - difference_a) / (code_b - code_a)
+    if step == 0:
+        raise MeasureError(f"equal differences at codes {code_a} and {code_b}")
+    return code_a - difference_a / step
+
+
+def trim_code(null):
+    """Nearest code to a fractional null, held to the trim range."""
+    null = _number(null, "null code")
+    return max(LOWEST_CODE, min(HIGHEST_CODE, int(math.floor(null + 0.5))))
+
+
+def next_code(code, difference, step):
+    """Code to try after one pair: the null that a step of D per code predicts, never the code itself."""
+    code = _code(code)
+    difference = _number(difference, "flat-top difference")
+    step = _number(step, "difference per code")
+    if step == 0:
+        raise MeasureError("zero difference per code")
+    guess = trim_code(code - difference / step)
+    if guess != code:
+        return guess
+    toward = 1 if (difference < 0) == (step > 0) else -1
+    if not LOWEST_CODE <= code + toward <= HIGHEST_CODE:
+        toward = -toward
+    return code + toward
+
+
+def best_code(differences):
+    """Code of the smallest |D| among {code: D}, the lower code on a tie."""
+    if not differences:
+        raise MeasureError("no flat-top differences")
+    checked = {_code(code): _number(value, f"flat-top difference at code {code}")
+               for code, value in differences.items()}
+    return min(checked, key=lambda code: (abs(checked[code]), code))

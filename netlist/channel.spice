@@ -7,9 +7,10 @@ xbias avdd avss ibias ib_csp ib_sch ib_lpf ib_int ib_core ib_hold ib_ctrl bias
 
 xcsp avdd avss ib_csp in in csp_out fb_on csp
 xcal cal_in in calinj
-xcore avdd avss ib_core in csp_out lpf_end sum sink_en t0 t1 t2 t3 core
+xcore avss in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
+xsinkbias avdd avss ib_core in sink_en t0 t1 t2 t3 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
 
-xschmitt avdd avss ib_sch csp_out rst schmitt
+xschmitt avdd avss ib_sch csp_out rst slow schmitt
 xlpf avdd avss ib_lpf csp_out lpf_end arm lpf
 
 xint avdd avss ib_int sum sum aux_out aux_rst integrator

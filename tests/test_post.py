@@ -26,3 +26,21 @@ def test_unfinished_loop_fails(tmp_path, monkeypatch):
 
 def test_unknown_figure_is_a_usage_error():
     assert post.main(["post", "gain"]) == 2
+
+
+def test_return_alone(tmp_path, monkeypatch, capsys):
+    rows = ["time v(csp_out) v(event)"]
+    for step in range(60):
+        time = step * 1e-7
+        csp = 2.5 if time < 1.2e-6 or time > 3.05e-6 else 2.0
+        rows.append(f"{time:.9g} {csp} {1 if time >= 1e-6 else 0}")
+    (tmp_path / "recovery.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "return"]) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(2.0, abs=0.11)
+
+
+def test_return_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "return"]) == 1

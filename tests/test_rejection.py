@@ -1,7 +1,14 @@
+import math
+
 import pytest
 
-from measure.rejection import nearest_code, rejection_pct, slope_per_pc
+from measure.rejection import (best_code, leak_pct, next_code, null_code, rejection_pct, slope_per_pc,
+                               trim_code)
 from measure.waves import MeasureError
+
+
+def difference(code, null=9.7, step=0.72e-3):
+    return step * (code - null)
 
 
 def test_perfect_rejection():
@@ -37,20 +44,110 @@ def test_no_baseline_fails():
         rejection_pct(0.70, 0.70, 0.0, 0.07)
 
 
-def test_code_for_matched_sinks():
-    assert nearest_code(0.925, 1.075) == 8
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leak_keeps_its_sign(sign):
+    assert leak_pct(sign * 0.0014, 1.0, 0.07) == pytest.approx(sign * 2.0)
 
 
-@pytest.mark.parametrize("offset, code", [(0.021, 5), (-0.021, 10)])
-def test_code_follows_the_mismatch_sign(offset, code):
-    assert nearest_code(0.925 + offset, 1.075 + offset) == code
+# secant null
+def test_null_of_a_rising_line():
+    assert null_code(8, difference(8), 10, difference(10)) == pytest.approx(9.7)
 
 
-def test_code_is_clamped():
-    assert nearest_code(1.2, 1.35) == 0
-    assert nearest_code(0.7, 0.85) == 15
+def test_null_of_a_falling_line():
+    assert null_code(8, difference(8, step=-0.72e-3), 12, difference(12, step=-0.72e-3)) == pytest.approx(9.7)
 
 
-def test_inverted_trim_fails():
+def test_null_in_either_order():
+    assert null_code(12, difference(12), 8, difference(8)) == pytest.approx(9.7)
+
+
+def test_null_by_extrapolation():
+    assert null_code(8, difference(8, null=2.4), 6, difference(6, null=2.4)) == pytest.approx(2.4)
+
+
+def test_null_outside_the_range_is_kept():
+    assert null_code(8, difference(8, null=-3.0), 4, difference(4, null=-3.0)) == pytest.approx(-3.0)
+
+
+def test_equal_differences_have_no_null():
     with pytest.raises(MeasureError):
-        nearest_code(1.075, 0.925)
+        null_code(8, 1e-3, 12, 1e-3)
+
+
+def test_one_code_twice_fails():
+    with pytest.raises(MeasureError):
+        null_code(8, 1e-3, 8, 2e-3)
+
+
+@pytest.mark.parametrize("args", [
+    (8, None, 12, 1e-3),
+    (8, "1e-3 V", 12, 1e-3),
+    (8, math.nan, 12, 1e-3),
+    (8, 1e-3, 12, math.inf),
+    (8.5, 1e-3, 12, 2e-3),
+    ("8", 1e-3, 12, 2e-3),
+    (8, 1e-3, 16, 2e-3),
+    (-1, 1e-3, 12, 2e-3),
+])
+def test_garbled_points_fail(args):
+    with pytest.raises(MeasureError):
+        null_code(*args)
+
+
+# code choice
+@pytest.mark.parametrize("null, code", [(9.7, 10), (9.4, 9), (2.51, 3), (0.2, 0), (14.6, 15)])
+def test_nearest_code(null, code):
+    assert trim_code(null) == code
+
+
+@pytest.mark.parametrize("null, code", [(-3.0, 0), (-0.6, 0), (15.6, 15), (22.0, 15)])
+def test_code_is_clipped(null, code):
+    assert trim_code(null) == code
+
+
+@pytest.mark.parametrize("null", [None, "ten", math.nan])
+def test_garbled_null_fails(null):
+    with pytest.raises(MeasureError):
+        trim_code(null)
+
+
+def test_second_code_from_the_step():
+    assert next_code(8, difference(8), 0.72e-3) == 10
+
+
+def test_second_code_follows_the_sign():
+    assert next_code(8, difference(8, null=5.2), 0.72e-3) == 5
+    assert next_code(8, difference(8, null=5.2, step=-0.72e-3), -0.72e-3) == 5
+
+
+def test_second_code_is_never_the_first():
+    assert next_code(8, difference(8, null=8.3), 0.72e-3) == 9
+    assert next_code(8, difference(8, null=7.9), 0.72e-3) == 7
+
+
+def test_second_code_stays_in_range():
+    assert next_code(15, difference(15, null=15.2), 0.72e-3) == 14
+    assert next_code(2, difference(2, null=-6.0), 0.72e-3) == 0
+
+
+@pytest.mark.parametrize("args", [(8, 1e-3, 0.0), (8, None, 1e-3), (8, 1e-3, "step"), (16, 1e-3, 1e-3)])
+def test_second_code_garbled_fails(args):
+    with pytest.raises(MeasureError):
+        next_code(*args)
+
+
+def test_best_code_in_either_order():
+    assert best_code({8: -1.4e-3, 10: 0.2e-3, 9: -0.5e-3}) == 10
+    assert best_code({9: -0.5e-3, 10: 0.2e-3, 8: -1.4e-3}) == 10
+
+
+def test_best_code_by_magnitude():
+    assert best_code({3: -0.1e-3, 4: 0.6e-3}) == 3
+    assert best_code({4: 0.6e-3, 3: -0.1e-3}) == 3
+
+
+@pytest.mark.parametrize("differences", [{}, {8: None}, {8: math.nan}, {16: 1e-3}])
+def test_best_code_garbled_fails(differences):
+    with pytest.raises(MeasureError):
+        best_code(differences)

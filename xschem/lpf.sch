@@ -10,14 +10,14 @@ C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=csp_out}
 C {opin.sym} -400 160 0 0 {name=p5 lab=lpf_end}
 C {opin.sym} -400 200 0 0 {name=p6 lab=arm}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=1e-6 l=15.9e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=1e-6 l=7.95e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l13 sig_type=std_logic lab=csp_out}
 C {lab_pin.sym} 0 630 0 0 {name=l14 sig_type=std_logic lab=n1}
-T {chain, 4.2 kohm} -40 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R2 w=1e-6 l=15.9e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+T {chain, 2.1 kohm, 9.5 ns in sum} -40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R2 w=1e-6 l=7.95e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 200 630 0 0 {name=l18 sig_type=std_logic lab=n2}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R3 w=1e-6 l=15.9e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R3 w=1e-6 l=7.95e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l20 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 400 630 0 0 {name=l21 sig_type=std_logic lab=lpf_end}
 C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 420 760 0 0 {name=l59 sig_type=std_logic lab=avss}
 T {small gate load on csp_out} 360 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 760 0 0 {name=M2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 730 0 0 {name=l62 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 580 760 0 0 {name=l63 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 580 760 0 0 {name=l63 sig_type=std_logic lab=aref}
 C {lab_pin.sym} 620 790 0 0 {name=l64 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 620 760 0 0 {name=l65 sig_type=std_logic lab=avss}
 C {sg13g2_pr/rppd.sym} 800 760 0 0 {name=RD w=0.5e-6 l=38e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 220 950 0 0 {name=l93 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 180 920 0 0 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 890 0 0 {name=l95 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 220 920 0 0 {name=l96 sig_type=std_logic lab=avdd}
-T {offset current, trips 50 mv below n1} 160 965 0 0 0.2 0.2 {}
+T {offset current, trips 50 mv below aref} 160 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 920 0 0 {name=MC1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 950 0 0 {name=l99 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 380 920 0 0 {name=l100 sig_type=std_logic lab=ib}
@@ -136,3 +136,15 @@ C {lab_pin.sym} 220 1050 0 0 {name=l134 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 180 1080 0 0 {name=l135 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 1110 0 0 {name=l136 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 220 1080 0 0 {name=l137 sig_type=std_logic lab=avss}
+C {sg13g2_pr/rppd.sym} 400 1080 0 0 {name=RA w=1e-6 l=31.8e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1050 0 0 {name=l140 sig_type=std_logic lab=csp_out}
+C {lab_pin.sym} 400 1110 0 0 {name=l141 sig_type=std_logic lab=aref}
+T {arm reference, 8.4 kohm} 360 1125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1080 0 0 {name=CA model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1050 0 0 {name=l143 sig_type=std_logic lab=aref}
+C {lab_pin.sym} 600 1110 0 0 {name=l144 sig_type=std_logic lab=avss}
+T {1 pf, 8 ns, off the chain so that closing sw_aux cannot kick it} 560 1125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1080 0 0 {name=CPA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 1050 0 0 {name=l146 sig_type=std_logic lab=aref}
+C {lab_pin.sym} 800 1110 0 0 {name=l147 sig_type=std_logic lab=avss}
+T {wiring to the comparator} 760 1125 0 0 0.2 0.2 {}

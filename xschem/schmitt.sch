@@ -82,12 +82,12 @@ C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 550 2 0 {name=l49 sig_type=std_logic lab=vfl}
 C {lab_pin.sym} 20 520 2 0 {name=l50 sig_type=std_logic lab=avdd}
 T {10 uA less the ladder} 50 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RA w=2e-6 l=118.4e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RA w=2e-6 l=1.6e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 490 2 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 360 550 2 0 {name=l52 sig_type=std_logic lab=th2}
-T {sets v_th2 below v_rep, retune here} 410 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=1100e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 490 2 0 {name=l53 sig_type=std_logic lab=th2}
+T {v_th2 2 mv below v_rep, for the slow end} 410 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=957.7e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 490 2 0 {name=l53 sig_type=std_logic lab=th3}
 C {lab_pin.sym} 720 550 2 0 {name=l54 sig_type=std_logic lab=th1}
 C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=651.5e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 490 2 0 {name=l55 sig_type=std_logic lab=th1}
@@ -233,3 +233,71 @@ C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CP1 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 0 1790 2 0 {name=l157 sig_type=std_logic lab=csp_out}
 C {lab_pin.sym} 0 1850 2 0 {name=l158 sig_type=std_logic lab=avss}
 T {wire load} 50 1750 0 0 0.2 0.2 {}
+C {opin.sym} -400 200 0 0 {name=p5 lab=slow}
+C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=RD w=2e-6 l=259.1e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2050 2 0 {name=l159 sig_type=std_logic lab=th2}
+C {lab_pin.sym} 0 2110 2 0 {name=l160 sig_type=std_logic lab=th3}
+T {v_th3 330 mv under v_th2, the slow window} -40 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2080 0 0 {name=C3 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 2050 2 0 {name=l161 sig_type=std_logic lab=th3}
+C {lab_pin.sym} 360 2110 2 0 {name=l162 sig_type=std_logic lab=avss}
+T {tap decoupling} 320 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2080 0 0 {name=MTC l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2050 2 0 {name=l163 sig_type=std_logic lab=tailc}
+C {lab_pin.sym} 700 2080 0 0 {name=l164 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 740 2110 2 0 {name=l165 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 740 2080 2 0 {name=l166 sig_type=std_logic lab=avss}
+T {v_th3 comparator, tail 30 uA} 770 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2080 0 0 {name=MN1C l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2050 2 0 {name=l167 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 1060 2080 0 0 {name=l168 sig_type=std_logic lab=csp_out}
+C {lab_pin.sym} 1100 2110 2 0 {name=l169 sig_type=std_logic lab=tailc}
+C {lab_pin.sym} 1100 2080 2 0 {name=l170 sig_type=std_logic lab=avss}
+T {input pair, 40 um2 each} 1130 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2080 0 0 {name=MN2C l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2050 2 0 {name=l171 sig_type=std_logic lab=o3a}
+C {lab_pin.sym} 1420 2080 0 0 {name=l172 sig_type=std_logic lab=th3}
+C {lab_pin.sym} 1460 2110 2 0 {name=l173 sig_type=std_logic lab=tailc}
+C {lab_pin.sym} 1460 2080 2 0 {name=l174 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2080 0 0 {name=MP1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2050 2 0 {name=l175 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1780 2080 0 0 {name=l176 sig_type=std_logic lab=o3a}
+C {lab_pin.sym} 1820 2110 2 0 {name=l177 sig_type=std_logic lab=o3a}
+C {lab_pin.sym} 1820 2080 2 0 {name=l178 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=MP2C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 2 0 {name=l179 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 2340 0 0 {name=l180 sig_type=std_logic lab=o3a}
+C {lab_pin.sym} 20 2370 2 0 {name=l181 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 20 2340 2 0 {name=l182 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 2340 0 0 {name=MP3C l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2310 2 0 {name=l183 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 340 2340 0 0 {name=l184 sig_type=std_logic lab=o3}
+C {lab_pin.sym} 380 2370 2 0 {name=l185 sig_type=std_logic lab=above3}
+C {lab_pin.sym} 380 2340 2 0 {name=l186 sig_type=std_logic lab=avdd}
+T {second stage 15 uA} 410 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2340 0 0 {name=MN3C l=4u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2310 2 0 {name=l187 sig_type=std_logic lab=above3}
+C {lab_pin.sym} 700 2340 0 0 {name=l188 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 740 2370 2 0 {name=l189 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 740 2340 2 0 {name=l190 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2340 0 0 {name=MF1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2310 2 0 {name=l191 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 2340 0 0 {name=l192 sig_type=std_logic lab=above3}
+C {lab_pin.sym} 1100 2370 2 0 {name=l193 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 1100 2340 2 0 {name=l194 sig_type=std_logic lab=avdd}
+T {slow buffer} 1130 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2340 0 0 {name=MF2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2310 2 0 {name=l195 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 1420 2340 0 0 {name=l196 sig_type=std_logic lab=above3}
+C {lab_pin.sym} 1460 2370 2 0 {name=l197 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1460 2340 2 0 {name=l198 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MF3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 2 0 {name=l199 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 2600 0 0 {name=l200 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 20 2630 2 0 {name=l201 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 20 2600 2 0 {name=l202 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 2600 0 0 {name=MF4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2570 2 0 {name=l203 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 340 2600 0 0 {name=l204 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 380 2630 2 0 {name=l205 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 380 2600 2 0 {name=l206 sig_type=std_logic lab=avss}

@@ -18,7 +18,8 @@ vt1 t1 0 pulse(0 {vdd} {2*tstep} 1n 1n {2*tstep-1n} {4*tstep})
 vt2 t2 0 pulse(0 {vdd} {4*tstep} 1n 1n {4*tstep-1n} {8*tstep})
 vt3 t3 0 pulse({vdd} 0 {8*tstep} 1n 1n {8*tstep-1n} {16*tstep})
 
-xdut avdd 0 ib in csp_out lpf_end sum sink_en t0 t1 t2 t3 core
+xdut 0 in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
+xsinkbias avdd 0 ib in sink_en t0 t1 t2 t3 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
 
 .control
 save i(vin) i(vsum) v(sink_en) v(avdd)

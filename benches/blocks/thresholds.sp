@@ -6,7 +6,8 @@ schmitt thresholds, replica level and delay
 vdd avdd 0 {vdd}
 vddc avddc 0 {vdd}
 iib ib 0 10u
-xdut avdd 0 ib csp_out rst schmitt
+xdut avdd 0 ib csp_out rst slow_out schmitt
+cslow slow_out 0 10f
 crst rst 0 10f
 
 * csp_out from a source through the follower's output impedance, slow ramps then 10 mV/ns
@@ -27,7 +28,7 @@ ccsp csp_rest 0 1p
 .option method=gear
 
 .control
-save v(avdd) i(vdd) v(csp_out) v(rst) v(xdut.vrep) v(xdut.vfl) v(csp_rest)
+save v(avdd) i(vdd) v(csp_out) v(rst) v(slow_out) v(xdut.vrep) v(xdut.vfl) v(csp_rest)
 tran 1n 24u
 
 let half = v(avdd)[0]/2
@@ -68,6 +69,11 @@ if tr2 > 0 and tin1 > 0 and tf2 > 0 and tin2 > 0
   echo "vth1_v = $&vth1_v"
   echo "vth2_v = $&vth2_v"
   echo "th2_gap_mv = $&gap"
+  meas tran tslow when v(slow_out)=half fall=1
+  meas tran vth3_v find v(csp_out) at=tslow
+  let window = (vth2_v - vth3_v)*1e3
+  echo "vth3_v = $&vth3_v"
+  echo "slow_window_mv = $&window"
   echo "delay_ns = $&delay"
   echo "delay_rise_ns = $&delay_rise"
   let supply = -idd*1e6

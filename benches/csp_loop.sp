@@ -18,8 +18,8 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 xcsp avdd 0 ib_csp amp_in in csp_out fb_on csp
-xcore 0 in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
-xsinkbias avdd 0 ib_core in sink_en t0 t1 t2 t3 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
+xcore 0 in csp_out lpf_end sum y1 vbn cg cgm cg0 cg1 cg2 cg3 core
+xsinkbias avdd 0 ib_core in sink_en slow t0 t1 t2 t3 y1 vbn cg cgm cg0 cg1 cg2 cg3 sink_bias
 xcal cal_in in calinj
 rcal cal_in 0 50
 xsch avdd 0 ib_sch csp_out rst slow schmitt

@@ -17,8 +17,8 @@ rhold aux_out sum 10g
 * c_lpf from the core with its sinks off, driven from the chain
 vcsp csp_out 0 {vdd-0.3}
 vin in 0 2.2
-xcore 0 in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
-xsinkbias avdd 0 ibcore in 0 0 0 0 0 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
+xcore 0 in csp_out lpf_end sum y1 vbn cg cgm cg0 cg1 cg2 cg3 core
+xsinkbias avdd 0 ibcore in 0 0 0 0 0 0 y1 vbn cg cgm cg0 cg1 cg2 cg3 sink_bias
 xlpf avdd 0 iblpf csp_out lpf_end arm lpf
 
 * output load, 1 pF and a hold capacitor behind a closed switch

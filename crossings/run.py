@@ -178,10 +178,12 @@ def page():
         [[c["name"], c["process"], c["vdd"], c["params"]["vdd_dig"], c["temp"], c["res"]] for c in crossing],
     )
     out += [
-        "The benches and the rows held on them are those of signoff/channel.toml. crossings/crossings.toml "
-        "adds the crossings and a row for each function of a block that no channel row holds at block "
-        "level: the end of the reset, the range of the trim, the hold's decisions and the ctrl sequence "
-        "and levels. The bias cell is exercised by csp_loop, whose CSP it biases.",
+        "The benches, the rows held on them and the views of the cells (a drawn cell as extracted from its "
+        "layout, the others as schematics) are those of signoff/channel.toml. crossings/crossings.toml "
+        "adds the crossings and a row for each function of a block that a bench flags and no channel row "
+        "holds at block level: the range of the trim, the hold's decisions and the ctrl sequence and "
+        "levels. The thresholds bench has no row of its own and is read from its figures. The bias cell "
+        "is exercised by csp_loop, whose CSP it biases.",
         "",
     ]
     out += table(["Block", "Bench"], [[block, bench] for block, bench in BLOCKS])
@@ -197,7 +199,7 @@ def page():
         "Last run",
         "--------",
         "",
-        f"The run below was made on commit {commit}, on {record['date']}, from the schematics. Its "
+        f"The run below was made on commit {commit}, on {record['date']}. Its "
         f"{len(record['runs'])} simulations took {record['seconds']:.0f} s of wall time, "
         f"{record['workers']} at a time.",
         "",

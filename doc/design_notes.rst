@@ -43,10 +43,15 @@ circuit takes the values below.
      - about 340 e at tt and 425 e at ff_hot, from block runs. The total ENC still meets its row.
    * - Chain time constants
      - 30 to 45 ns in sum
-     - 19 ns at tt and 23 ns at ss_cold, so that a baseline 0.1 us old has settled.
+     - about 9.5 ns at tt, so that a baseline 0.1 us old has settled with a 40 pF strip too.
    * - Arm threshold
      - 100 mV below the chain's first node
-     - 50 mV, so that a slow 1 pC baseline arms about 25 ns after it starts.
+     - 50 mV below aref, an RC copy of csp_out (8.4 ns) apart from the chain, so that a slow 1 pC
+       baseline arms about 25 ns after it starts and closing SW_AUX cannot trip it.
+   * - End of the reset
+     - one rate, with a two-rate end as the fallback
+     - two rates. Below V_th3 both sinks run at 10 uA, above it a tenth of each, and V_th2 lies 2 mV
+       below V_REP.
    * - Time-out of an arm without a reset
      - 0.2 us
      - 35 ns, so that SW_AUX is closed and C_AUX empty before an event 0.1 us after a baseline.
@@ -138,6 +143,41 @@ slow enough for Newton to fail. Each ramp now ends in a CMOS Schmitt trigger (ri
 0.48 avdd, falling about 0.33 avdd), and the timing capacitors were shrunk to keep the timings. The
 read and close timers now spread by about +4.5% at ss_cold and -5% at ff_hot. A Schmitt sizing that
 tracked the corners better added about 4 ns of trip delay, too much for the 35 ns time-out.
+
+**Arm fired by SW_AUX closing.** When SW_AUX closed at the end of a hold, C_AUX's charge lifted sum by
+0.5 V, lpf_end followed through C_LPF and the chain's first node moved 0.1 V, so the arm tripped 10 ns
+later and busy pulsed twice for every event. The arm comparator now compares csp_out with its own RC
+copy (8.4 kohm, 1 pF, node aref), which hangs on csp_out alone and so cannot be kicked from sum. The
+dead time is zero. In a scratch run at tt busy rose once and stayed low after the close.
+
+**Baseline still settling at 0.1 us on 40 pF.** With a 40 pF strip a baseline's csp_out still fell
+1.6 mV/ns when the event came and lpf_end lagged it by 86 mV, so about 0.1 pC of the baseline reached
+C_LPF after the event had opened SW_AUX. With SW_AUX closed the integrator is a follower, and the chain's
+current into sum held aux_out 3 mV above its quiet level at the event, which is the residue that set the
+level and the height apart. The chain resistors were halved (time constants 9.5 ns in sum) and the CSP's
+dominant-pole capacitor was cut from 2 pF to 0.6 pF, which took the 40 pF loop from 6 to 14 MHz at a phase
+margin of 75 deg (59 deg with 10 pF). In the rejection bench run on scratch netlists at tt, the residue
+at the event fell to 0.64 mV with 40 pF and -0.72 mV with 10 pF, and the nulls of the Q0 term came to
+codes 5.3 (10 pF, 0.1 us), 5.5 (40 pF, 1 us) and 6.8 (40 pF, 0.1 us), where they had been 10.7 and
+about 2.
+
+**Soft closing of SW_AUX.** Closing SW_AUX kicks csp_out through C_LPF and the chain by 15 to 43 mV for
+about 60 ns, more since the chain was made faster. A weak pull-up and 0.3 pF on the switch gate removed the
+kick but left 28 to 48 mV on C_AUX 0.1 us after a baseline, so it was dropped. The kick comes 1 us after a
+reset ends and decays well before the return row's 5 us.
+
+**Reset stop with a 40 pF strip.** With 40 pF the CSP lagged the 10 mV/ns reset ramp, and the reset stopped
+134 mV above V_Q at tt, for a return of 5.5 us. With the faster CSP the stop moved from -48 mV (10 pF) to
++8 mV (40 pF), still too wide for the 23 mV that ss_cold allows. The reset now ends in two rates. A third
+comparator in the schmitt cell raises slow once csp_out is above V_th3, 330 mV under V_th2, and from then
+on only a tenth of each sink runs (the minor devices M1SM and M2SM, equal so that the slow end keeps
+I_res2/I_res1). V_th2 moved from 150 mV to 2 mV below V_REP. In scratch runs the csp_out error 50 ns after
+the reset ended was -3.8 and +1.9 mV at tt, -1.5 and +3.7 mV at ss_cold, -8.1 and -1.3 mV at ff_hot for
+10 and 40 pF. The reset lasts about 0.28 us longer.
+
+**Trim null off centre.** After the changes above the Q0 term's null sat near code 5.3 to 6.8 for 10 to
+40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
+range.
 
 Tool traps met
 --------------

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit existed. Each finding below names the case
-that failed, how serious it was, what the design does about it, and the run that covers it. Findings
-R1 to R13 come from the first review; S1 to S5 from the second, whose cases were then checked against the
-circuit as built. A run named as pending is listed in signoff/pending with its reason.
+The plan was reviewed twice by reading, before any circuit existed, and the first-cut channel once more
+from its netlists and waveforms. Each finding below names the case that failed, how serious it was, what
+the design does about it, and the run that covers it. Findings R1 to R13 come from the first review, S1 to
+S5 from the second, whose cases were then checked against the circuit as built, and 14 to 19 from the
+review of the first cut. A run named as pending is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,8 @@ circuit as built. A run named as pending is listed in signoff/pending with its r
      - At ss_cold the reset must stop within 26 mV of V_Q; delays, switching charge and offsets left it
        28 to 37 mV away, for a return of 5.2 to 6 us.
      - serious
-     - V_th2 is placed for the whole ss_cold delay; a dummy halves the cascode charge; a two-rate end of
-       the reset is the fallback.
+     - V_th2 is placed for the whole ss_cold delay; a two-rate end of the reset (see S2) makes the
+       delay cost a tenth as much.
      - return at every corner, return_mismatch
    * - R6
      - The rejection budget missed: the search ends on the floor of the null, offset at wcs C_AUX, chain
@@ -102,17 +103,16 @@ circuit as built. A run named as pending is listed in signoff/pending with its r
      - A 40 pF strip lags the reset ramp, so the reset stops well above V_Q and the return takes about
        11 us.
      - serious
-     - Held for the plan. Still open: the two-rate end of the reset and a 40 pF return run are listed
-       as pending.
-     - pending: two_rate_reset, return_40p
+     - Held for the plan. Fixed: above V_th3, 330 mV under V_th2, only a tenth of each sink runs, and
+       V_th2 lies 2 mV below V_REP, so the stop no longer depends on the strip.
+     - row return_40p at every corner; thresholds bench (vth3_v, slow_window_mv)
    * - S3
      - A 45 ns chain still misses 5.5% of the baseline step when SW_AUX opens, which the trim then
        cancels in place of the sink mismatch.
      - serious
-     - Held for the plan. Fixed in the chain: its time constants sum to 19 ns at tt and 23 ns at
-       ss_cold. The calibration's earlier baseline belongs to the logic, and a 1 us old baseline in
-       the rejection bench is pending.
-     - row chain_settling; pending: rejection_old_baseline, calibration_logic
+     - Held for the plan. Fixed in the chain: its time constants sum to about 9.5 ns. The calibration's
+       earlier baseline belongs to the logic.
+     - row chain_settling; row rejection_40p (baseline 1 us old); pending: calibration_logic
    * - S4
      - At ff_hot V_th1 lies 2.15 V below V_Q, so a 2 pC calibration pulse never starts a reset.
      - serious
@@ -124,6 +124,47 @@ circuit as built. A run named as pending is listed in signoff/pending with its r
      - Block decks draw different mismatch than the channel deck for the same seed, so the trim code
        is found for other devices.
      - serious
-     - Held for the plan. Not built yet: the model will take the sinks and capacitors from the channel
-       netlist itself. Today's trimmed code has exactly this flaw, and rejection_mismatch is pending.
-     - pending: model, rejection_mismatch
+     - Held for the plan. The rejection bench now searches the code on the channel's own flat-tops in the
+       same run folder and sample. The model, still to be built, must take its parameters from the
+       channel netlist in the same way.
+     - rejection_mismatch; pending: model
+   * - 14
+     - At the end of a hold, closing SW_AUX lifts sum by 0.5 V, lpf_end follows through C_LPF, the arm
+       trips 10 ns later and busy pulses twice for every event.
+     - serious
+     - The arm compares csp_out with its own RC copy, which sum cannot reach. No dead time.
+     - function bench counts busy's rising edges, held at exactly one by the row busy_pulses at every
+       corner
+   * - 15
+     - The trim code from the sinks alone is further from the Q0 term's null than code 8, and under
+       mismatch it belongs to other devices. The null lay near code 10 with 10 pF and near code 2 with
+       40 pF.
+     - serious
+     - The rejection bench searches the code on the channel's own flat-tops at the same corner and
+       sample. After the repairs of 16 the nulls for 10 and 40 pF lie within about 1.5 codes, and sink 2
+       was resized to centre them.
+     - rejection and rejection_mismatch at that code; null_code (10 pF) and null_code, null_code_recent
+       (40 pF) printed at every corner
+   * - 16
+     - With 40 pF the baseline's arm, time-out and the emptying of C_AUX ran past 0.1 us, the Q0 term
+       depended on the baseline's age, and C_AUX still held 2.5 to 3 mV at the event.
+     - serious
+     - A faster chain (9.5 ns) and CSP (0.6 pF compensation), so that the baseline and the chain have
+       settled and the integrator is quiet at the event.
+     - row rejection_40p (baseline 1 us old, own trim); stretch row rejection_40p_recent (0.1 us);
+       residue_mv printed by both rejection benches
+   * - 17
+     - V_FT subtracts aux_out just before the event, which a self-triggered readout cannot sample.
+     - minor
+     - None to the definition.
+     - rejection bench prints trimmed_level_pct beside trimmed_pct
+   * - 18
+     - Sink 1's second cascode has its body on its source and would need an isolated p-well when drawn.
+     - minor
+     - M1K stays outside the drawn core, in sink_bias.
+     - LVS of the core (signoff/core.toml)
+   * - 19
+     - The leaf schematics placed devices on a grid with labels and no wires.
+     - minor
+     - core, sink_bias and csp are drawn in signal flow, supplies at top and bottom.
+     - read at the next review

@@ -1,15 +1,18 @@
 # run from the project root by make layout, with the kit's magicrc
 
 # device sizes in um, as in xschem/core.sch (total width, length, fingers)
-set size(M1S)  {28     3   4}
-set size(M2S)  {26.04  3   4}
-set size(M2S0) {0.56   6   1}
-set size(M2S1) {0.51   3   1}
-set size(M2S2) {1.15   3   1}
-set size(M2S3) {2.33   3   1}
-set size(M1C)  {5      0.5 1}
-set size(M1D)  {2.5    0.5 1}
-set size(M2C)  {9.25   1   1}
+set size(M1S)  {25.2   3   4}
+set size(M1SM) {2.8    3   1}
+set size(M2S)  {22.9   3   4}
+set size(M2SM) {2.8    3   1}
+set size(M2S0) {0.465  5   1}
+set size(M2S1) {0.75   4   1}
+set size(M2S2) {1.81   5   1}
+set size(M2S3) {4.105  6   1}
+set size(M1C)  {4.5    0.5 1}
+set size(M1CM) {0.6    0.5 1}
+set size(M2C)  {8.3    1   1}
+set size(M2CM) {1      1   1}
 set size(M2C0) {1      1   1}
 set size(M2C1) {1      1   1}
 set size(M2C2) {1      1   1}
@@ -72,9 +75,12 @@ proc finger {x0 y0 w l contact} {
     set gy1 [expr {$gy0 + 0.16}]
     rect pc [expr {$x1 + 0.07}] $gy0 [expr {$x2 - 0.07}] $gy1
     rect m1 [expr {$x1 + 0.02}] $gy0 [expr {$x2 - 0.02}] $gy1
+    # m1 on a narrow finger's contacts is stretched to the minimum metal1 area (M1.d)
+    set ym [expr {($y0 + $y1) / 2.0}]
+    set half [expr {max(($w - 0.14) / 2.0, 0.175)}]
     foreach xc [list [expr {$x0 + 0.15}] [expr {$x2 + 0.19}]] {
         rect hvndc [expr {$xc - 0.08}] [expr {$y0 + 0.07}] [expr {$xc + 0.08}] [expr {$y1 - 0.07}]
-        rect m1 [expr {$xc - 0.13}] [expr {$y0 + 0.07}] [expr {$xc + 0.13}] [expr {$y1 - 0.07}]
+        rect m1 [expr {$xc - 0.13}] [expr {$ym - $half}] [expr {$xc + 0.13}] [expr {$ym + $half}]
     }
     return [dict create d [expr {$x0 + 0.15}] s [expr {$x2 + 0.19}] g [expr {($x1 + $x2) / 2.0}] \
         gl [expr {$x1 + 0.02}] gr [expr {$x2 - 0.02}] gy0 $gy0 gy1 $gy1 \
@@ -108,7 +114,7 @@ snap internal
 load core -silent
 set port_index 1
 
-# source row: dummy, A B B A, trim units, A B B A, dummy
+# source row: dummy, A B B A, trim units around the minor pair, A B B A, dummy
 lassign $size(M1S) w1 l1 n1
 lassign $size(M2S) w2 l2 n2
 set wa [on_grid [expr {$w1 / $n1}]]
@@ -116,9 +122,9 @@ set wb [on_grid [expr {$w2 / $n2}]]
 set row {}
 lappend row [list dummy $wa $l1]
 foreach kind {a b b a} {lappend row [list $kind [expr {$kind eq "a" ? $wa : $wb}] $l1]}
-foreach trim {M2S3 M2S1 M2S0 M2S2} {
-    lassign $size($trim) w l
-    lappend row [list $trim $w $l]
+foreach name {M2S3 M2S1 M1SM M2SM M2S0 M2S2} {
+    lassign $size($name) w l
+    lappend row [list $name $w $l]
 }
 foreach kind {a b b a} {lappend row [list $kind [expr {$kind eq "a" ? $wa : $wb}] $l1]}
 lappend row [list dummy $wa $l1]
@@ -145,7 +151,7 @@ set track_x2 [expr {$track_x1 + 0.8}]
 
 # cascode row, top-aligned, each above the drain it takes
 set tallest 0
-foreach name {M1C M1D M2C M2C0 M2C1 M2C2 M2C3} {
+foreach name {M1C M1CM M2C M2CM M2C0 M2C1 M2C2 M2C3} {
     set tallest [expr {max($tallest, [lindex $size($name) 0])}]
 }
 set cascode_top [expr {$track_x2 + 1.4 + $tallest}]
@@ -180,8 +186,10 @@ set cascodes {
     M2C 3 cg
     M2C3 5 cg3
     M2C1 6 cg1
-    M2C0 7 cg0
-    M2C2 8 cg2
+    M1CM 7 cgm
+    M2CM 8 cgm
+    M2C0 9 cg0
+    M2C2 10 cg2
 }
 set placed {}
 foreach {name index gate} $cascodes {
@@ -196,17 +204,8 @@ foreach {name index gate} $cascodes {
     lappend placed $f
 }
 
-# m1d to the left of m1c
-lassign $size(M1D) w l
-set m1c [lindex $placed 0]
-set x0 [expr {[dict get $m1c d] - 0.15 - 1.6 - $l - 0.68}]
-set f [finger $x0 [expr {$cascode_top - $w}] $w $l top]
-dict set f name M1D
-dict set f gate cgd
-lappend placed $f
-
 # gate and drain tracks above the cascodes
-set tracks {y1 sum cg cgd cg0 cg1 cg2 cg3}
+set tracks {y1 sum cg cgm cg0 cg1 cg2 cg3}
 set track_y {}
 set y [expr {$cascode_top + 1.4}]
 foreach net $tracks {
@@ -245,19 +244,13 @@ foreach f $placed {
     set xd [dict get $f d]
     set xs [dict get $f s]
     set yd [column_via $xd $f top]
-    set drain [expr {$name in {M1C M1D} ? "y1" : "sum"}]
+    set drain [expr {$name in {M1C M1CM} ? "y1" : "sum"}]
     vwire m2 $xd $yd [dict get $track_y $drain]
     via via2 $xd [dict get $track_y $drain]
-    if {$name eq "M1D"} {
-        set ys [column_via $xs $f top]
-        vwire m2 $xs $ys [dict get $track_y y1]
-        via via2 $xs [dict get $track_y y1]
-    } else {
-        set ys [column_via $xs $f bottom]
-        set below [dict get [dict get $f below] top]
-        set yb [expr {max($below - 0.25, ($below + [dict get [dict get $f below] bottom]) / 2.0)}]
-        vwire m2 $xs $ys $yb
-    }
+    set ys [column_via $xs $f bottom]
+    set below [dict get [dict get $f below] top]
+    set yb [expr {max($below - 0.25, ($below + [dict get [dict get $f below] bottom]) / 2.0)}]
+    vwire m2 $xs $ys $yb
 
     # gate: m1 from the contact over the source column, then up in m2
     set xg [expr {$xs + 0.75}]

@@ -79,7 +79,8 @@ T {sink 1 minor, a tenth,} 245 562 0 0 0.2 0.2 {}
 T {on to the reset's end} 245 582 0 0 0.2 0.2 {}
 C {lab_pin.sym} 240 520 0 1 {name=l4 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 380 0 0 {name=M1CM l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode, a tenth of 5 um} 245 422 0 0 0.2 0.2 {}
+T {cascode, near the current} 245 422 0 0 0.2 0.2 {}
+T {density of m1c} 245 442 0 0 0.2 0.2 {}
 C {lab_pin.sym} 240 380 0 1 {name=l5 sig_type=std_logic lab=avss}
 N 240 550 240 620 {lab=avss}
 N 240 490 240 410 {lab=x1m}
@@ -92,7 +93,8 @@ T {sink 2 minor, equal to} 465 562 0 0 0.2 0.2 {}
 T {m1sm for the slow ratio} 465 582 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 520 0 1 {name=l8 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 380 0 0 {name=M2CM l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode, l as m2c} 465 422 0 0 0.2 0.2 {}
+T {cascode, the current} 465 422 0 0 0.2 0.2 {}
+T {density of m2c} 465 442 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 380 0 1 {name=l9 sig_type=std_logic lab=avss}
 N 460 550 460 620 {lab=avss}
 N 460 490 460 410 {lab=x2m}
@@ -101,8 +103,8 @@ N 420 520 420 600 {lab=vbn}
 C {lab_pin.sym} 420 380 0 0 {name=l11 sig_type=std_logic lab=cgm}
 N 460 350 460 320 {lab=sum}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 520 0 0 {name=M2S l=3u w=22.9u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sink 2 main, null} 685 562 0 0 0.2 0.2 {}
-T {between codes 7 and 8} 685 582 0 0 0.2 0.2 {}
+T {sink 2 main, centres the} 685 562 0 0 0.2 0.2 {}
+T {q0 null in the trim range} 685 582 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 520 0 1 {name=l12 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 380 0 0 {name=M2C l=1u w=8.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode, nine tenths} 685 422 0 0 0.2 0.2 {}
@@ -114,9 +116,8 @@ C {lab_wire.sym} 680 470 0 0 {name=l14 sig_type=std_logic lab=x2}
 N 640 520 640 600 {lab=vbn}
 C {lab_pin.sym} 640 380 0 0 {name=l15 sig_type=std_logic lab=cg}
 N 680 350 680 320 {lab=sum}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 520 0 0 {name=M2S0 l=6u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {trim 1%, long for the} 905 562 0 0 0.2 0.2 {}
-T {narrow-width effect} 905 582 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 520 0 0 {name=M2S0 l=5u w=0.465u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {trim 1%} 905 562 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 520 0 1 {name=l16 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 380 0 0 {name=M2C0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {trim cascode, small} 905 422 0 0 0.2 0.2 {}
@@ -127,7 +128,7 @@ C {lab_wire.sym} 900 470 0 0 {name=l18 sig_type=std_logic lab=x20}
 N 860 520 860 600 {lab=vbn}
 C {lab_pin.sym} 860 380 0 0 {name=l19 sig_type=std_logic lab=cg0}
 N 900 350 900 320 {lab=sum}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 520 0 0 {name=M2S1 l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 520 0 0 {name=M2S1 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {trim 2%} 1125 562 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 520 0 1 {name=l20 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 380 0 0 {name=M2C1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -139,7 +140,7 @@ C {lab_wire.sym} 1120 470 0 0 {name=l22 sig_type=std_logic lab=x21}
 N 1080 520 1080 600 {lab=vbn}
 C {lab_pin.sym} 1080 380 0 0 {name=l23 sig_type=std_logic lab=cg1}
 N 1120 350 1120 320 {lab=sum}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 520 0 0 {name=M2S2 l=3u w=1.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 520 0 0 {name=M2S2 l=5u w=1.81u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {trim 4%} 1345 562 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 520 0 1 {name=l24 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 380 0 0 {name=M2C2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -151,7 +152,7 @@ C {lab_wire.sym} 1340 470 0 0 {name=l26 sig_type=std_logic lab=x22}
 N 1300 520 1300 600 {lab=vbn}
 C {lab_pin.sym} 1300 380 0 0 {name=l27 sig_type=std_logic lab=cg2}
 N 1340 350 1340 320 {lab=sum}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 520 0 0 {name=M2S3 l=3u w=2.28u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 520 0 0 {name=M2S3 l=6u w=4.105u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {trim 8%} 1565 562 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 520 0 1 {name=l28 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 380 0 0 {name=M2C3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -188,6 +189,6 @@ N 1560 320 1640 320 {lab=sum}
 N 1640 320 1640 -60 {lab=sum}
 N 20 200 240 200 {lab=y1}
 N 240 200 360 200 {lab=y1}
-T {the main sinks stop when slow rises; the minor pair and its cascodes (cgm) run until the reset ends} -100 120 0 0 0.2 0.2 {}
+T {the main sinks stop when slow rises, and the minor pair on cgm runs until the reset ends} -100 120 0 0 0.2 0.2 {}
 T {m1k, the second cascode from y1 to in, is in sink_bias} -100 145 0 0 0.2 0.2 {}
-T {trim widths set for even steps on the extracted core} 880 620 0 0 0.2 0.2 {}
+T {trim lengths of 5, 4, 5 and 6 um keep every step within 0.02% of 1% at the three corners} 880 650 0 0 0.2 0.2 {}

@@ -20,8 +20,8 @@ cload csp_out 0 1p
 * core with its sinks off supplies C_LPF and C_F
 vin in 0 2.2
 vsum sum 0 0.7
-xcore 0 in csp_out lpf_end sum y1 vbn cg cgd cg0 cg1 cg2 cg3 core
-xsinkbias avdd 0 ibcore in 0 0 0 0 0 y1 vbn cg cgd cg0 cg1 cg2 cg3 sink_bias
+xcore 0 in csp_out lpf_end sum y1 vbn cg cgm cg0 cg1 cg2 cg3 core
+xsinkbias avdd 0 ibcore in 0 0 0 0 0 0 y1 vbn cg cgm cg0 cg1 cg2 cg3 sink_bias
 xdut avdd 0 iblpf csp_out lpf_end arm lpf
 carm arm 0 10f
 

@@ -101,11 +101,16 @@ top ladder resistor was shortened to place V_th2 about 150 mV below V_REP.
 **SW_F gate overshoot.** The fast fb_on edges pushed SW_F's gate to 3.89 V. Small capacitors on the gate
 and on fb_off hold it below 3.6 V.
 
-**Trim units.** The small trim units were off by up to 25% from the narrow-width effect. The 1% unit is
-0.56/6 um and the others were resized, for steps of 1.00 to 1.02%.
+**Trim units.** The small trim units were off by up to 25% from the narrow-width effect. The 1% unit was
+made 0.56/6 um and the others were resized, for steps of 1.00 to 1.02% on the schematic at tt. Extracted,
+the step from code 7 to 8 was 1.12%, and widths alone left the steps at 0.81 to 1.19% at ss_cold,
+because 3 um units track the wide main fingers badly across corners. The units were characterised
+against sink 1 and given longer gates (0.465/5, 0.75/4, 1.81/5 and 4.105/6 um). The extracted core's
+steps are 0.98 to 1.02% at all three corners.
 
 **Sink switching charge.** The turn-off charge was 13.3 fC from the capacitance between the cascodes.
-Shorter (0.5 um) switching cascode, dummy and second cascode cut it to 7 fC.
+Shorter (0.5 um) switching cascode, dummy and second cascode cut it to 7 fC. With the two-rate end the
+last turn-off is that of the 0.6 um minor cascode alone, so the dummy was dropped.
 
 **Arm comparator headroom.** A PMOS-mirror load put the input pair in triode at 2.7 V common mode and
 3.0 V supply. The comparator is now folded, with its cascode gate from a resistor in series with the
@@ -174,6 +179,15 @@ on only a tenth of each sink runs (the minor devices M1SM and M2SM, equal so tha
 I_res2/I_res1). V_th2 moved from 150 mV to 2 mV below V_REP. In scratch runs the csp_out error 50 ns after
 the reset ended was -3.8 and +1.9 mV at tt, -1.5 and +3.7 mV at ss_cold, -8.1 and -1.3 mV at ff_hot for
 10 and 40 pF. The reset lasts about 0.28 us longer.
+
+**Second cascode in the drawn core.** M1K has its body on its source because in reaches 4.4 V at
+ff_hot, and drawn it would need an isolated p-well that the kit's Magic rules and LVS must recognise. It
+stays outside the drawn core, in sink_bias, and the core's LVS covers what is drawn.
+
+**ctrl operating point at a crossing.** At ss transistors with bcs passives (3.0 V, -20 C) the ctrl
+block bench stopped with a failed operating point (timestep too small at ib), because the latches and
+Schmitt triggers have no dc path but off devices. The bench now sets the same 1 Tohm shunts as the
+channel harness, and the crossing gives an arm time-out of 31.3 ns with the sequence and levels right.
 
 **Trim null off centre.** After the changes above the Q0 term's null sat near code 5.3 to 6.8 for 10 to
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim

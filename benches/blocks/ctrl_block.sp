@@ -48,6 +48,9 @@ ct3 t3 0 10f
 ccout cmp_out 0 10f
 cbusy busy 0 10f
 
+* the latches have no dc path but off devices, as in the channel harness
+.option rshunt=1e12
+
 .control
 option method=gear
 save arm rst half dhalf sink_en fb_on aux_rst sample1 sample2 compare strobe t0 t1 t2 t3 cmp_out busy

@@ -1,5 +1,5 @@
 schmitt thresholds, replica level and delay
-.param vtop={vdd-0.25} vlow=1.0 slow=0.25e6 fast=10e6
+.param vtop={vdd-0.1} vlow=1.0 slow=0.25e6 fast=10e6
 .param t1={1u+(vtop-vlow)/slow} t2={t1+1u} t3={t2+(vtop-vlow)/slow}
 .param t4={t3+1u} t5={t4+(vtop-vlow)/fast} t6={t5+0.3u} t7={t6+(vtop-vlow)/fast}
 

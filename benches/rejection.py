@@ -3,7 +3,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -97,8 +97,8 @@ class Channel:
         name = f"event_c{code}" if charge == EVENT else f"event_{charge * 1e12:.0f}pc_c{code}"
         return self.submit(name, self.flat_top, code, charge, 0.0, BASELINE_START)
 
-    def baseline(self, label, code, q0, baseline_time):
-        return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, baseline_time)
+    def baseline(self, label, code, q0, baseline_time, sized):
+        return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, baseline_time, sized)
 
     def sizing(self, label, baseline_time):
         return self.submit(f"{label}_sizing", self.baseline_charge, baseline_time)
@@ -140,12 +140,14 @@ end
 .endc
 """
 
-    def flat_top(self, name, code, q1, q0, baseline_time):
+    def flat_top(self, name, code, q1, q0, baseline_time, sized=True):
         output = run(name, self.deck(code, q1, q0, baseline_time, self.event_time + HOLD_TIME))
         if figure(output, "treset", name) < self.event_time - 5e-9:
             raise MeasureError(f"run {name}: a reset started before the event")
         measured = figure(output, "q0_measured", name)
-        if q0 > 0 and abs(measured - TARGET_Q0) > 0.03 * TARGET_Q0:
+        if q0 > 0 and measured <= 0:
+            raise MeasureError(f"run {name}: no baseline left at the event")
+        if q0 > 0 and sized and abs(measured - TARGET_Q0) > 0.03 * TARGET_Q0:
             raise MeasureError(f"run {name}: Q0 = {measured * 1e12:.3f} pC, not 1.0 pC within 3%")
         return FlatTop(figure(output, "height", name), figure(output, "level", name),
                        figure(output, "residue", name), measured)
@@ -162,11 +164,16 @@ end
 class Search:
     """Flat-top differences D(code) for one baseline age."""
 
-    def __init__(self, channel, label, baseline_time):
+    def __init__(self, channel, label, baseline_time, sized=True):
         self.channel = channel
         self.label = label
         self.baseline_time = baseline_time
-        self.q0 = channel.sizing(label, baseline_time)
+        self.sized = sized
+        if sized:
+            self.q0 = channel.sizing(label, baseline_time)
+        else:
+            self.q0 = Future()
+            self.q0.set_result(TARGET_Q0)
         self.differences = {}
         self.baselines = {}
 
@@ -175,7 +182,8 @@ class Search:
         for code in codes:
             if code not in self.differences and code not in pending:
                 pending[code] = (self.channel.event(code),
-                                 self.channel.baseline(self.label, code, self.q0.result(), self.baseline_time))
+                                 self.channel.baseline(self.label, code, self.q0.result(), self.baseline_time,
+                                                       self.sized))
         for code, (event, baseline) in pending.items():
             self.baselines[code] = baseline.result()
             self.differences[code] = self.baselines[code].height - event.result().height
@@ -254,11 +262,13 @@ def strip_10p():
 
 
 def strip_40p():
-    # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code
+    # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code. The old one is
+    # injected at 1.0 pC and Q0 is what is left of it at the event, because a charge sized to leave
+    # 1.0 pC after R_F's decay (about 2.3 pC at ff_hot) would start a reset of its own.
     event_time = BASELINE_START + 1.0e-6
     channel = Channel(40e-12, event_time)
     try:
-        old = Search(channel, "baseline", BASELINE_START)
+        old = Search(channel, "baseline", BASELINE_START, sized=False)
         recent = Search(channel, "recent", event_time - 0.1e-6)
         code = old.trim()
         plus = channel.event(code, EVENT + 1e-12)

@@ -189,6 +189,11 @@ block bench stopped with a failed operating point (timestep too small at ib), be
 Schmitt triggers have no dc path but off devices. The bench now sets the same 1 Tohm shunts as the
 channel harness, and the crossing gives an arm time-out of 31.3 ns with the sequence and levels right.
 
+**A baseline 1 us old at ff_hot.** The 40 pF bench first sized its old baseline, as the rejection row
+sizes one 0.1 us old, to leave 1.0 pC of deflection at the event. At ff_hot R_F C_F is 1.18 us, so that
+took about 2.3 pC, which crossed V_th1 and started a reset of its own, and the first CI run failed there.
+The old baseline is now injected as 1.0 pC and Q0 is what is left of it at the event (0.45 to 0.72 pC).
+
 **Trim null off centre.** After the changes above the Q0 term's null sat near code 5.3 to 6.8 for 10 to
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
 range.

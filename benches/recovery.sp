@@ -35,7 +35,7 @@ echo "v(xchan.y1) v(xchan.cg)" >> stress_pairs.txt
 echo "v(xchan.y1) v(xchan.xcore.x1)" >> stress_pairs.txt
 
 
-* second event 0.3 us after the first reset ends
+* second event about 0.35 us after the first reset ends
 alterparam q1 = 10p
 alterparam qpile = 10p
 alterparam tpile = 2.15u

@@ -194,12 +194,32 @@ sizes one 0.1 us old, to leave 1.0 pC of deflection at the event. At ff_hot R_F 
 took about 2.3 pC, which crossed V_th1 and started a reset of its own, and the first CI run failed there.
 The old baseline is now injected as 1.0 pC and Q0 is what is left of it at the event (0.45 to 0.72 pC).
 
+**Thresholds ramp at low supply.** Once V_th2 moved to 2 mV below V_REP, the thresholds bench's csp_out
+ramp, which topped out 0.25 V below avdd, no longer reached V_th2 at 3.0 V, so the reset never ended in
+that bench. The ramp now tops out 0.1 V below avdd.
+
+**Recovery sample with the first drawn core.** With the first extracted core, mismatch sample 2 of the
+recovery bench failed its operating point at tt (timestep too small at ibias), while the schematic core
+converged. The extra dummy devices renumber the mismatch draws of the whole channel. After the core was
+redrawn for the two-rate end, all 10 samples converged in CI and no bench aid was added.
+
+**Trim steps in the block bench.** A code change kicks vcas by about 36 mV, which settles with a time
+constant near 0.12 us, so readings 0.5 us apart spread the steps to 0.92 to 1.07%. The sinks block bench
+holds each code 1 us.
+
 **Trim null off centre.** After the changes above the Q0 term's null sat near code 5.3 to 6.8 for 10 to
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
 range.
 
 Tool traps met
 --------------
+
+**Magic command hidden by a procedure.** A Tcl procedure named snap in the layout script hid Magic's own
+snap command, and the drawing went off grid. It is named on_grid.
+
+**Minimum metal area on the core.** Via pads left on the dummy fingers broke Metal2's minimum area, and
+the narrow contacts of the 0.465 um trim unit broke Metal1's (M1.d). The dummies have no pads, and the
+finger procedure stretches Metal1 over narrow contacts.
 
 **Long subckt lines.** xschem wraps a long .subckt line with a commented continuation, so ctrl's
 netlist lost its last ports. The Makefile uncomments continuation lines between .subckt and the first

@@ -1,7 +1,7 @@
 # conserve-span: fast-reset charge-sensitive channel
 
 conserve-span is a charge-sensitive front-end channel for silicon-strip readout ASICs in IHP SG13G2. Its
-charge-sensitive preamplifier (CSP) saturates near 1 pC; beyond that a fast reset drains the input at a
+charge-sensitive preamplifier (CSP) saturates near 1 pC. Beyond that a fast reset drains the input at a
 fixed current while a time-to-amplitude converter integrates a matched current, so the flat-top on aux_out
 carries the event's charge Q1 from 2 to 20 pC and no term of the pre-event baseline Q0. The technique
 follows S. Capra, G. Secci, A. Pullia, "An Innovative Analog Circuit to Retrieve Energy Information from
@@ -12,25 +12,32 @@ Signals of Deeply Saturated Pre-Amplifiers Connected to Semiconductor Detectors"
            │
  strip ── in ─┬──────────────── csp ─────────────┬──────────────────────────────── csp_out
               │  R_F 2 Mohm via SW_F, C_F 1 pF   │
-              │                                  ├── schmitt (V_th1, V_th2) ── rst
-           sink 1 (core) ◄── rst                 │
-                                                 └── lpf: RC chain ─┬─ C_LPF (core) ──┐ sum
-                                                      arm comparator ┘                 │
-                              sink 2 + trim[3:0] (core) ◄── rst ───────────────────────┤
+              │                                  ├── schmitt (V_th1, V_th2, V_th3) ── rst, slow
+           sink 1 (core) ◄── rst, slow           │
+                                                 ├── lpf: RC chain ──── C_LPF (core) ──┐ sum
+                                                 └── lpf: arm comparator (own RC copy)  │
+                        sink 2 + trim[3:0] (core) ◄── rst, slow ───────────────────────┤
                                                                        integrator (C_AUX, SW_AUX) ── aux_out
                                                                                         │
                                                               hold (two C_hold, StrongARM) ── cmp_out
                     ctrl: sink enables, SW_F, SW_AUX from arm and rst, read strobe, timers, level shifters
 ```
 
+A reset drains both sinks at 10 uA until csp_out climbs past V_th3, 330 mV below V_th2. From there a tenth
+of each sink runs until csp_out reaches V_th2, just below the resting level, so the stop no longer depends
+on how far a 10 to 40 pF strip makes the CSP lag the ramp. The arm comparator opens SW_AUX when csp_out
+falls 50 mV below an RC copy of itself, which closing SW_AUX cannot disturb, so each event gives exactly
+one busy pulse.
+
 ## Blocks
 
 | Cell | Contents | avdd current (tt) |
 |---|---|---|
-| csp | PMOS input (640/1 um, 600 uA) with a PMOS cascode, NMOS folded cascode, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors | 0.90 mA |
-| schmitt | replicas of the CSP input, follower and floor, one rhigh ladder for V_th1 and V_th2, two comparators and a latch | 168 uA |
-| core | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 (10 uA, cascoded, switched at the cascode gate), 4-bit trim on sink 2 | 22 uA |
-| lpf | three rppd-cap_cmim sections (19 ns in sum at tt) into C_LPF, arm comparator 50 mV below the first node | 54 uA |
+| csp | PMOS input (640/1 um, 600 uA) with a PMOS cascode, NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors | 0.90 mA |
+| schmitt | replicas of the CSP input, follower and floor, one rhigh ladder for V_th1, V_th2 and V_th3, three comparators and a latch | 214 uA |
+| core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) |
+| sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 22 uA |
+| lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 54 uA |
 | integrator | two-stage op-amp with PMOS inputs at V_AUX0 = 0.64 V, C_AUX 14 pF, SW_AUX | 220 uA |
 | hold | two 2 pF hold capacitors behind T-switches, StrongARM with PMOS inputs (400 um2 each), set-reset latch | 12.5 uA |
 | bias | seven 10 uA NMOS mirror outputs from ibias | 0 |
@@ -41,69 +48,114 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 above them is netlist/channel.spice. Its pins are those of the architecture: avdd, avss, dvdd, ibias, in,
 cal_in, csp_out, aux_out, trim[3:0], hold_en, cmp_en, cmp_out and busy.
 
+## Layout
+
+The core is drawn by layout/core.tcl in Magic (`make layout`, into build/layout/core.gds). Its source
+row holds, from left to right, an end dummy, sink 1 and sink 2 fingers as ABBA, the trim units and the two
+tenth-size devices mirrored about the row's centre, ABBA again and an end dummy. The cascodes sit in a
+second row above their drains. C_F and C_LPF are four units each in ABBA/BAAB rows inside a ring of dummy
+units. Sink 1's second cascode stays in sink_bias, because its body sits on its source and would need an
+isolated p-well. doc/core_layout.png is made from the GDS by doc/plot_core_layout.py
+(`make doc/core_layout.png`).
+
+![core layout](doc/core_layout.png)
+
+Every channel bench simulates the core as Magic extracts it from this layout (signoff/channel.toml gives
+the core its layout), and signoff/core.toml signs the core off alone: DRC, LVS, extraction and the trim
+row core_trim at the three corners. The other cells are simulated from their schematics with estimated
+wire loads.
+
 ## Results
 
-All figures come from the transistor schematics (no layout is extracted yet) in the signoff run of
-.ci/run on a clean clone of commit eda2432, at the three corners of the specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V,
--20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt.
+All channel figures come from the signoff run of .ci/run on a clean clone of commit 6a15eb4, with the core
+extracted from its layout and every other cell simulated from its schematic. The corners are the
+specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
+85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: flat-top error at 10 pC | at most 10% | 1.10% | | | met |
-| function | at most 10% | 1.10% | 1.01% | 1.07% | met |
-| inl, 2 to 20 pC | at most 1% FS | 0.027% | 0.036% | 0.056% | met on the schematic; layout core pending |
-| rejection, 1 pC under 10 pC, trimmed | at least 95% | 96.4% | 95.5% | 97.0% | met |
-| rejection_untrimmed (code 8) | printed | 97.5% | 96.8% | 98.0% | |
-| rejection_mismatch, 10 samples | at least 95% | 93.4% to 99.4% | | | unmet, pending |
-| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.038% | 0.021% | 0.060% | met |
-| enc, 10 pF, CR-RC2 1 us | at most 1000 e | 674 e | 547 e | 857 e | met |
-| return after 20 pC | at most 5 us | 3.26 us | 3.33 us | 3.17 us | met |
-| return_mismatch, 10 samples | at most 5 us | 3.21 to 3.32 us | | | met |
-| csp_phase_margin, 40 pF | at least 55 deg | 85.8 deg | 85.8 deg | 86.3 deg | met |
-| csp_phase_margin_10p | at least 45 deg | 76.5 deg | 76.5 deg | 76.4 deg | met |
-| integrator_phase_margin | at least 45 deg | 60.7 deg | 64.8 deg | 56.0 deg | met |
-| power, idle | at most 6 mW | 4.30 mW | | | met |
-| startup, idle after the supply ramp | at most 50 us | 0.05 us | 0.04 us | 0.10 us | met |
-| input_stress (project) | at most 3.6 V | 2.69 V | 2.32 V | 3.07 V | met |
-| hold_droop over 120 us (project) | at most 0.2 mV | 0.003 mV | 0.002 mV | 0.049 mV | met |
+| function_typical: flat-top error at 10 pC | at most 10% | 0.17% |  |  | met |
+| function | at most 10% | 0.17% | 0.47% | 0.18% | met |
+| inl, 2 to 20 pC | at most 1% FS | 0.042% | 0.032% | 0.081% | met |
+| rejection, 1 pC under 10 pC, trimmed | at least 95% | 99.86% | 99.83% | 99.75% | met |
+| rejection_untrimmed (code 8) | printed | 99.07% | 99.14% | 96.98% |  |
+| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.105% | 0.072% | 0.084% | met |
+| enc, 10 pF, CR-RC2 1 us | at most 1000 e | 675 e | 548 e | 858 e | met |
+| return after 20 pC | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
+| csp_phase_margin, 40 pF | at least 55 deg | 74.4 deg | 75.0 deg | 74.6 deg | met |
+| csp_phase_margin_10p | at least 45 deg | 58.2 deg | 58.7 deg | 57.6 deg | met |
+| integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
+| power, idle | at most 6 mW | 4.44 mW |  |  | met |
+| startup, idle after the supply ramp | at most 50 us | 0.05 us | 0.04 us | 0.11 us | met |
+| busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
+| return_40p, 40 pF strip (project) | at most 5 us | 3.51 us | 3.56 us | 3.43 us | met |
+| rejection_40p, baseline 1 us old (project) | at least 95% | 99.65% | 99.49% | 99.81% | met |
+| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.06% | 97.39% | 99.96% | met |
+| input_stress (project) | at most 3.6 V | 2.71 V | 2.39 V | 3.03 V | met |
+| hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
-| chain_settling (project) | at most 25 ns | 19.0 ns | 22.8 ns | 15.6 ns | met |
+| chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
+| rejection_mismatch, 10 samples | at least 95% | 99.47% to 99.99% | | | met |
+| return_mismatch, 10 samples | at most 5 us | 3.48 us to 3.63 us | | | met |
+| core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
+| core_area (stretch) | reported | 12,250 um2 | | | |
 | model_agreement, logic and flow rows | | | | | not built, pending |
 
-The flat-top of a 10 pC event is 0.720 V at tt against an ideal 0.712 V with C_AUX measured at
-14.05 pF. The ENC is dominated by R_F (582 e at tt); the input device and the fold sink add about
-200 e each. In a pile-up pair (a second 10 pC event 0.3 us after the first reset ends) the read
-strobe follows the second reset by 0.64 us and the flat-top holds both charges (1.44 V at tt).
+The same CI run gives the core SIGNOFF PASS (DRC, LVS, extraction, core_trim and the planted layout fault).
+The channel configuration ends in SIGNOFF OPEN, because the model, logic and flow rows in signoff/pending
+are not built yet.
 
-Until the calibration search runs on the model, the rejection bench takes its trimmed code from a
-linear estimate on a block run of the sinks (I_res2/I_res1 at codes 0 and 15). That block run draws
-its own mismatch, so under mismatch the trimmed code is found for other devices than the channel's,
-and rejection_mismatch stays pending until the model exists.
+The flat-top of a 10 pC event is 0.711 V at tt against an ideal 0.712 V with C_AUX measured at 14.05 pF.
+The rejection bench searches the trim code on the channel's own flat-tops at each corner and sample. It
+ends at codes 7, 9 and 5 at tt, ss_cold and ff_hot, with the null of the Q0 term at 7.1, 8.8 and 5.2, and
+the 10 mismatch samples' nulls lie between 5.5 and 9.6. On aux_out's level above its quiet value, which
+a self-triggered readout sees, the trimmed rejection is 98.8%, 99.4% and 97.6%, and C_AUX holds -0.7,
++0.3 and -1.6 mV at the event. With a 40 pF strip the nulls are 8.4, 7.5 and 5.2 for a baseline 1 us old
+and 9.0, 10.6 and 5.0 for one 0.1 us old. The baseline 1 us old is injected as 1.0 pC, and what is left
+of it at the event (0.61, 0.72 and 0.45 pC) is its Q0.
+
+The ENC is dominated by R_F (583 e at tt). The fold sink and the input device add about 200 e each. In a
+pile-up pair (a second 10 pC event about 0.35 us after the first reset ends) the read strobe follows the
+second reset by 0.64 us and the flat-top holds both charges (1.42 V at tt). The return is set by a
+kick of csp_out when SW_AUX closes, 1 us after the reset (22 mV at tt). In the same run csp_out was
+back within 10 mV 2.40 us after the 20 pC event started, before that kick.
 
 Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess for the two held
-nodes of the hold, because the channel's DC operating point does not converge without them. The
-loop-gain benches break the CSP loop at the input gate and the integrator's at the op-amp's inverting
-input, which is why csp and integrator have their own amp_in pins.
+nodes of the hold, because the channel's DC operating point does not converge without them. The ctrl
+block bench sets the same shunts. The loop-gain benches break the CSP loop at the input gate and the
+integrator's at the op-amp's inverting input, which is why csp and integrator have their own amp_in
+pins.
+
+The crossings (doc/crossings.rst, made by `make crossings` on commit 4e8aa91, whose circuits are those
+of 6a15eb4) ran every block's shortest bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with
+bcs passives and ff with wcs passives. Every run finished and every row was met.
 
 ## Set-up
 
-On a machine with ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command:
+On a machine with ngspice, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command:
 
+    make netlist    # the leaf cells from xschem into build/netlist/
+    make layout     # the core from layout/core.tcl into build/layout/core.gds
     make event      # one 10 pC event at typical, prints the flat-top (ft_v) and its error
     make test       # the measurement code's tests
 
-`bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in
-signoff/. One bench at one corner runs with `make bench BENCH=recovery CORNER=ss_cold`.
+`bash .ci/run` builds the netlists and the core, runs the tests and then `signoff run` on every
+configuration in signoff/. One bench at one corner runs with `make bench BENCH=recovery CORNER=ss_cold`.
+`make crossings` runs each block's shortest bench at the five crossings of the specification's ranges,
+outside CI, and writes doc/crossings.rst. `make doc/core_layout.png` redraws the layout picture.
 
 ## Tools
 
-The project needs ngspice (45), xschem, the IHP SG13G2 kit (0.3.0) and `signoff`, the sign-off command
-installed on the design machines. `signoff run signoff/channel.toml` runs every bench at every corner and
-judges it against the locked limits in signoff/channel.limits.toml; what is not met yet is listed in
-signoff/pending, which CI prints. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice (45), xschem, Magic, the IHP SG13G2 kit (0.3.0) and `signoff`, the sign-off
+command installed on the design machines. `signoff run signoff/channel.toml` runs every bench at every
+corner with the core extracted and judges it against the locked limits in signoff/channel.limits.toml.
+`signoff run signoff/core.toml` signs off the drawn core against signoff/core.limits.toml. What is not
+met or not built yet is listed in signoff/pending, which CI prints. Only a run whose last line reads
+SIGNOFF PASS is signed off.
 
 ## Run time
 
-That .ci/run took 818 s on 8 cores, of which the signoff run's benches took 799 s; the architecture's CPU
-budget aims at 30 minutes. `make event`, one 2.8 us transient of the whole channel at tt, took 51 s on one core at the
-same commit, about 18 s per us of channel time with the set-up included.
+That .ci/run took 2103 s on 8 cores, of which the channel's signoff benches took 2062 s, against the
+specification's aim of 30 minutes. The trim searches (6 to 9 whole-channel runs at each corner and
+mismatch sample) and the 40 pF rejection bench take most of it. On a 2-core machine the same run would
+pass CI's 120-minute limit.

@@ -91,3 +91,22 @@ def best_code(differences):
     checked = {_code(code): _number(value, f"flat-top difference at code {code}")
                for code, value in differences.items()}
     return min(checked, key=lambda code: (abs(checked[code]), code))
+
+
+def step_null(code, difference, step):
+    """Fractional null that one point and a known D per code predict, unclipped."""
+    code = _code(code)
+    difference = _number(difference, "flat-top difference")
+    step = _number(step, "difference per code")
+    if step == 0:
+        raise MeasureError("zero difference per code")
+    return code - difference / step
+
+
+def agreement_pct(model, transistors):
+    """100 |model - transistors| / transistors, for flat-tops of one event."""
+    model = _number(model, "model flat-top")
+    transistors = _number(transistors, "transistor flat-top")
+    if transistors <= 0:
+        raise MeasureError("transistor flat-top not positive")
+    return 100.0 * abs(model - transistors) / transistors

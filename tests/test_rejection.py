@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure.rejection import (best_code, leak_pct, next_code, null_code, rejection_pct, slope_per_pc,
-                               trim_code)
+from measure.rejection import (agreement_pct, best_code, leak_pct, next_code, null_code, rejection_pct,
+                               slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError
 
 
@@ -151,3 +151,27 @@ def test_best_code_by_magnitude():
 def test_best_code_garbled_fails(differences):
     with pytest.raises(MeasureError):
         best_code(differences)
+
+
+def test_step_null_moves_against_the_difference():
+    assert step_null(8, 2.0, 1.0) == pytest.approx(6.0)
+    assert step_null(8, -2.0, 1.0) == pytest.approx(10.0)
+    assert step_null(8, 2.0, -0.5) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("args", [(8, 1.0, 0.0), (16, 1.0, 1.0), (8, "x", 1.0), (8, 1.0, float("nan"))])
+def test_step_null_garbled_fails(args):
+    with pytest.raises(MeasureError):
+        step_null(*args)
+
+
+def test_agreement_of_model_and_transistors():
+    assert agreement_pct(0.72, 0.70) == pytest.approx(2.857142857)
+    assert agreement_pct(0.68, 0.70) == pytest.approx(2.857142857)
+    assert agreement_pct(0.70, 0.72) == pytest.approx(2.777777778)
+
+
+@pytest.mark.parametrize("args", [(0.7, 0.0), (0.7, -0.7), (None, 0.7), (0.7, "garbled")])
+def test_agreement_garbled_fails(args):
+    with pytest.raises(MeasureError):
+        agreement_pct(*args)

@@ -7,7 +7,7 @@ export PDK ?= ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout test bench event signoff crossings clean
+.PHONY: all netlist layout test bench event signoff crossings flow rtl-lint datasheet model-linearity model-calibration clean
 
 all: netlist
 
@@ -49,6 +49,39 @@ signoff: netlist layout
 
 crossings: netlist layout
 	$(PYTHON) crossings/run.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+rtl-lint:
+	verilator --lint-only -Wall rtl/cal_search.sv
+
+# a run that misses a row still leaves its curves, so every run goes ahead and the target fails at the end
+datasheet: netlist layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/datasheet
+	git describe --always --dirty > build/datasheet/commit
+	status=0; \
+	for bench in inl recovery enc rejection rejection_40p; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/channel.toml $$bench --corner $$corner --samples 0 \
+	      --out build/datasheet/$${bench}_$$corner || status=1; \
+	  done; \
+	done; \
+	$(PYTHON) doc/plot_datasheet.py --runs build/datasheet --out doc && exit $$status
+
+# records on the model, outside CI
+MODEL_PARAMETERS ?= tests/cases/model_typical.txt
+
+model-linearity:
+	@mkdir -p build/records
+	$(PYTHON) benches/model_records.py linearity $(MODEL_PARAMETERS) > build/records/linearity.txt; \
+	  status=$$?; cat build/records/linearity.txt; exit $$status
+
+model-calibration:
+	@mkdir -p build/records
+	$(PYTHON) benches/model_records.py calibration $(MODEL_PARAMETERS) > build/records/calibration.txt; \
+	  status=$$?; cat build/records/calibration.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -1,7 +1,5 @@
 import argparse
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,8 +8,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.rejection import (best_code, leak_pct, next_code, null_code, rejection_pct,  # noqa: E402
-                               slope_per_pc, trim_code)
+                               slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError  # noqa: E402
+from channel_runs import environment, figure, report, run  # noqa: E402
+from icarus import compile_bench, simulate  # noqa: E402
+from parameters import measure_parameters, write_parameters  # noqa: E402
 
 EVENT = 10e-12
 TARGET_Q0 = 1.0e-12
@@ -23,6 +24,7 @@ BASELINE_START = 0.3e-6
 QUIET_LEAD = 10e-9
 DIP_LEAD = 2e-9
 HOLD_TIME = 2.5e-6
+SEARCH = ["benches/model/pulser.sv", "rtl/cal_search.sv", "benches/logic/search_tb.sv"]
 
 
 @dataclass
@@ -31,45 +33,6 @@ class FlatTop:
     level: float
     residue: float
     q0: float
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
-def deck_head():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    with open(header) as handle:
-        text = handle.read()
-    return (text + f".param vdd_dig={environment('SIGNOFF_VDD_DIG')}\n"
-            + f".include {netlist}\n.include {ROOT}/netlist/channel.spice\n")
-
-
-def run(name, body):
-    folder = environment("SIGNOFF_DIR")
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(f"* rejection run {name}\n" + deck_head() + body + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed in run {name}")
-    return result.stdout
-
-
-def figure(output, name, run_name):
-    match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
-    if not match:
-        raise MeasureError(f"run {run_name} printed no {name}")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise MeasureError(f"run {run_name}: {name} is not a number") from None
 
 
 class Channel:
@@ -226,35 +189,55 @@ class Search:
                 for code in sorted(self.differences)}
 
 
-def report(name, value):
-    print(f"{name} = {value:.6g}")
+def model_code(folder, values):
+    """Code that the calibration search finds on the model with this run's parameters."""
+    parameters = os.path.join(folder, "model_parameters.txt")
+    write_parameters(values, parameters)
+    image = compile_bench(os.path.join(folder, "search_tb.vvp"), SEARCH, "search_tb")
+    output = simulate(image, f"parameters={parameters}", "mode=search",
+                      log=os.path.join(folder, "search_tb.log"))
+    return int(figure(output, "code", "search_tb"))
 
 
 def strip_10p():
+    # a mismatch sample runs only the trimmed code, a corner code 8 beside it
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    folder = environment("SIGNOFF_DIR")
+    code = model_code(folder, measure_parameters())
+
     channel = Channel(10e-12, BASELINE_START + 0.1e-6)
     try:
         search = Search(channel, "baseline", BASELINE_START)
-        code = search.trim()
+        plus = channel.event(code, EVENT + 1e-12)
+        search.measure(code) if sample else search.measure(code, UNTRIMMED)
         event = channel.event(code).result()
-        slope = slope_per_pc(event.height, channel.event(code, EVENT + 1e-12).result().height)
+        slope = slope_per_pc(event.height, plus.result().height)
         trimmed = search.baselines[code]
-        untrimmed = search.baselines[UNTRIMMED]
-        untrimmed_event = channel.event(UNTRIMMED).result()
-        null = search.null()
+
+        # the channel's own null: through code 8 and the model's code, or one trim step from the latter
+        if sample or code == UNTRIMMED:
+            null = step_null(code, search.differences[code], search.step(code))
+        else:
+            null = search.null()
         leaks = search.leaks(slope)
     finally:
         channel.close()
 
     report("code", code)
-    report("null_code", null)
+    report("channel_code", trim_code(null))
+    report("channel_null_code", null)
     report("q0_pc", trimmed.q0 * 1e12)
     report("slope_mv_per_pc", slope * 1e3)
     report("trimmed_pct", rejection_pct(event.height, trimmed.height, trimmed.q0 * 1e12, slope))
     # the same figure on aux_out's level above its quiet value, which a baseline left on C_AUX
     # just before the event would spoil even where V_FT does not
     report("trimmed_level_pct", rejection_pct(event.level, trimmed.level, trimmed.q0 * 1e12, slope))
-    # code 8 takes the slope of the trimmed code, within about 1% per code of its own
-    report("untrimmed_pct", rejection_pct(untrimmed_event.height, untrimmed.height, untrimmed.q0 * 1e12, slope))
+    if not sample:
+        # code 8 takes the slope of the model's code, within about 1% per code of its own
+        untrimmed = search.baselines[UNTRIMMED]
+        untrimmed_event = channel.event(UNTRIMMED).result()
+        report("untrimmed_pct", rejection_pct(untrimmed_event.height, untrimmed.height, untrimmed.q0 * 1e12,
+                                              slope))
     report("residue_mv", trimmed.residue * 1e3)
     for leak_code, leak in leaks.items():
         report(f"leak_c{leak_code}_pct", leak)

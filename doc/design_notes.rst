@@ -211,6 +211,45 @@ holds each code 1 us.
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
 range.
 
+Model and calibration logic
+---------------------------
+
+**Baseline spacing of the calibration.** The search injects its 1 pC baseline 0.1 us (one clock) before
+the 2 pC calibration charge, the spacing of the rejection row. Before the review's repairs the spacing
+had to be long enough for the chain to settle and short enough to keep the arm's time-out from cutting
+into the event. With the arm on aref, the 35 ns time-out, C_AUX empty about 60 ns after it closes and the
+chain's 9.5 ns, a baseline 0.1 us old has armed, closed and settled before the charge arrives. The level
+that the hold compares then equals the height that the rejection row measures, and the residue of R_F's
+decay and the chain's lag behind it are the same in the calibration as in the row, so the trim cancels
+them too. A longer spacing would trim a smaller residue than the row sees.
+
+**Charge of a model step.** The first model gave a Q0 term of -19% of Q0 at code 8, against about 0% from
+its own equations. After a quiet stretch of 20 ns steps, the step that a strip current woke charged the
+input with the new current over the whole 20 ns just ended, and so added up to 0.3 pC at the start of
+an event. Each step now charges the input with the current of the interval just ended.
+
+**Model run time.** A calibration search on the model took 4.7 minutes, because the model stepped finely
+through every 50 us fall of cal_in. Its blocks called themselves unsettled while the chain lagged csp_out
+by more than 50 uV, which a slow ramp always does. The chain is stepped by backward Euler and SW_AUX's
+emptying by its exact exponential, so long steps stay accurate on slow ramps, and a block now counts as
+settled once its fast parts have caught up (1 to 2 mV). A search takes about 4 s and a whole parameter
+set of the logic bench about 30 s.
+
+**Reset during an injection.** A reset of the logic in the middle of an injection leaves cal_in falling
+for up to 50 us, so the next search could start on a moving input. The search's first bit now waits out
+a whole fall before it injects, and the logic bench starts a search right after such a reset.
+
+**Flow writing into its own tree.** The stock flow, run with make -C in its own folder, writes files
+there. flow/run.py runs its Makefile from build/flow with WORK_HOME there.
+
+**Density rules on a block.** The kit's KLayout deck gave 15 violations on the routed logic, all of them
+global density rules that hold for a die after its fill. The flow script runs the deck with the density
+rules off, and the routed logic has no other violation.
+
+**Unconstrained synchroniser inputs.** OpenSTA left the first flops of the start and cmp_out
+synchronisers untimed while their inputs had only a max-delay bound. The three asynchronous inputs now
+have an input delay of zero on clk, the 10 ns bound and no hold check.
+
 Tool traps met
 --------------
 

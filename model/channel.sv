@@ -59,7 +59,7 @@ module channel_model (
       .settled(lpf_settled));
 
   integrator u_integrator (
-      .tick, .dt, .i_sink2, .i_lpf, .aux_rst, .c_aux, .v_aux0, .aux_out, .settled(aux_settled));
+      .tick, .dt, .i_sink2, .i_lpf, .aux_rst, .c_aux, .c_lpf, .v_aux0, .aux_out, .settled(aux_settled));
 
   ctrl u_ctrl (
       .arm, .rst, .hold_en, .cmp_en, .sink_en, .fb_on, .aux_rst, .busy, .strobe, .capture1,

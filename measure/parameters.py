@@ -1,6 +1,6 @@
 import math
 
-from .waves import MeasureError
+from .waves import MeasureError, finite_number
 
 CODES = range(16)
 
@@ -13,19 +13,9 @@ NAMES = (("v_q", "v_in", "v_aux0", "c_f", "r_f", "c_aux", "c_lpf", "chain_tau", 
 DECIDED = 0.2
 
 
-def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{what} is not finite")
-    return number
-
-
 def _samples(times, values):
-    times = [_number(t, "time") for t in times]
-    values = [_number(v, "sample") for v in values]
+    times = [finite_number(t, "time") for t in times]
+    values = [finite_number(v, "sample") for v in values]
     if len(times) != len(values) or len(times) < 2:
         raise MeasureError("waveform too short or columns of unequal length")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -36,7 +26,7 @@ def _samples(times, values):
 def value_at(times, values, instant):
     """Linear interpolation of a sampled waveform."""
     times, values = _samples(times, values)
-    instant = _number(instant, "instant")
+    instant = finite_number(instant, "instant")
     if not times[0] <= instant <= times[-1]:
         raise MeasureError(f"instant {instant:.4g} s outside the waveform")
     for index in range(1, len(times)):
@@ -59,10 +49,10 @@ def integral(times, values, start, stop):
 
 def time_constant(first_time, first_excursion, second_time, second_excursion):
     """Time constant of an exponential return, from two excursions from the final level."""
-    first_time = _number(first_time, "first reading time")
-    second_time = _number(second_time, "second reading time")
-    first = _number(first_excursion, "first excursion")
-    second = _number(second_excursion, "second excursion")
+    first_time = finite_number(first_time, "first reading time")
+    second_time = finite_number(second_time, "second reading time")
+    first = finite_number(first_excursion, "first excursion")
+    second = finite_number(second_excursion, "second excursion")
     if second_time <= first_time:
         raise MeasureError("the second reading does not follow the first")
     if first == 0 or second == 0 or (first > 0) != (second > 0):
@@ -74,15 +64,15 @@ def time_constant(first_time, first_excursion, second_time, second_excursion):
 
 def decay(step, instant, tau, time):
     """What is left at time of a step made at instant that decays with tau."""
-    tau = _number(tau, "time constant")
+    tau = finite_number(tau, "time constant")
     if tau <= 0:
         raise MeasureError("time constant not positive")
-    return _number(step, "step") * math.exp(-(_number(time, "time") - _number(instant, "instant")) / tau)
+    return finite_number(step, "step") * math.exp(-(finite_number(time, "time") - finite_number(instant, "instant")) / tau)
 
 
 def decaying_step(instant, first_time, first_excursion, second_time, second_excursion):
     """(step, tau): a step made at instant, from two readings of its exponential return."""
-    if _number(first_time, "first reading time") < _number(instant, "instant"):
+    if finite_number(first_time, "first reading time") < finite_number(instant, "instant"):
         raise MeasureError("a reading precedes the step")
     tau = time_constant(first_time, first_excursion, second_time, second_excursion)
     return decay(first_excursion, first_time, tau, instant), tau
@@ -90,8 +80,8 @@ def decaying_step(instant, first_time, first_excursion, second_time, second_excu
 
 def capacitance(charge, step):
     """Charge over the voltage step that it makes; both of one sign."""
-    charge = _number(charge, "charge")
-    step = _number(step, "step")
+    charge = finite_number(charge, "charge")
+    step = finite_number(step, "step")
     if step == 0 or charge / step <= 0:
         raise MeasureError(f"charge {charge:.4g} C and step {step:.4g} V give no capacitance")
     return charge / step
@@ -100,10 +90,10 @@ def capacitance(charge, step):
 def coupled_capacitance(reference, output_step, input_step):
     """Capacitor from an input into a virtual ground, from the step of the integrator's
     output across reference, which moves against the input."""
-    reference = _number(reference, "reference capacitor")
+    reference = finite_number(reference, "reference capacitor")
     if reference <= 0:
         raise MeasureError("reference capacitor not positive")
-    return capacitance(-reference * _number(output_step, "output step"), _number(input_step, "input step"))
+    return capacitance(-reference * finite_number(output_step, "output step"), finite_number(input_step, "input step"))
 
 
 def elmore_delay(times, source, delayed, start, stop):
@@ -122,7 +112,7 @@ def elmore_delay(times, source, delayed, start, stop):
 
 def sink_current(off, on):
     """Current that a sink draws from a forced node: the forcing source's current off less on."""
-    current = _number(off, "current with the sink off") - _number(on, "current with the sink on")
+    current = finite_number(off, "current with the sink off") - finite_number(on, "current with the sink on")
     if current <= 0:
         raise MeasureError("the sink draws no current")
     return current
@@ -130,7 +120,7 @@ def sink_current(off, on):
 
 def common_current(readings, tolerance):
     """Mean of currents that must agree within tolerance."""
-    readings = [_number(reading, "current") for reading in readings]
+    readings = [finite_number(reading, "current") for reading in readings]
     if not readings:
         raise MeasureError("no currents")
     if max(readings) - min(readings) > tolerance:
@@ -139,7 +129,7 @@ def common_current(readings, tolerance):
 
 
 def mean_and_spread(values):
-    values = [_number(value, "value") for value in values]
+    values = [finite_number(value, "value") for value in values]
     if not values:
         raise MeasureError("no values")
     return sum(values) / len(values), max(values) - min(values)
@@ -147,8 +137,8 @@ def mean_and_spread(values):
 
 def decision(level, supply):
     """True for cmp high, False for low; a level between the rails is no decision."""
-    level = _number(level, "cmp level")
-    supply = _number(supply, "supply")
+    level = finite_number(level, "cmp level")
+    supply = finite_number(supply, "supply")
     if supply <= 0:
         raise MeasureError("supply not positive")
     if level > (1 - DECIDED) * supply:
@@ -161,7 +151,7 @@ def decision(level, supply):
 def flip_point(decisions):
     """Offset from (difference, decided high) pairs: halfway between the highest difference
     decided low and the lowest decided high, which must lie above every low one."""
-    checked = [(_number(delta, "difference"), bool(high)) for delta, high in decisions]
+    checked = [(finite_number(delta, "difference"), bool(high)) for delta, high in decisions]
     lows = [delta for delta, high in checked if not high]
     highs = [delta for delta, high in checked if high]
     if not lows or not highs:
@@ -177,4 +167,4 @@ def format_parameters(values):
     unknown = [name for name in values if name not in NAMES]
     if missing or unknown:
         raise MeasureError(f"parameters missing {missing}, unknown {unknown}")
-    return "".join(f"{name} {_number(values[name], name):.9e}\n" for name in NAMES)
+    return "".join(f"{name} {finite_number(values[name], name):.9e}\n" for name in NAMES)

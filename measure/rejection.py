@@ -1,6 +1,6 @@
 import math
 
-from .waves import MeasureError
+from .waves import MeasureError, finite_number
 
 LOWEST_CODE = 0
 HIGHEST_CODE = 15
@@ -31,16 +31,6 @@ def leak_pct(difference, q0_pc, slope):
     return 100.0 * difference / (q0_pc * slope)
 
 
-def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{what} is not finite")
-    return number
-
-
 def _code(value):
     if isinstance(value, bool) or not isinstance(value, int):
         raise MeasureError(f"trim code is not an integer: {value!r}")
@@ -52,8 +42,8 @@ def _code(value):
 def null_code(code_a, difference_a, code_b, difference_b):
     """Fractional code where the line through two (code, D) points crosses zero, unclipped."""
     code_a, code_b = _code(code_a), _code(code_b)
-    difference_a = _number(difference_a, "flat-top difference")
-    difference_b = _number(difference_b, "flat-top difference")
+    difference_a = finite_number(difference_a, "flat-top difference")
+    difference_b = finite_number(difference_b, "flat-top difference")
     if code_a == code_b:
         raise MeasureError(f"two differences at the same code {code_a}")
     step = (difference_b - difference_a) / (code_b - code_a)
@@ -64,18 +54,13 @@ def null_code(code_a, difference_a, code_b, difference_b):
 
 def trim_code(null):
     """Nearest code to a fractional null, held to the trim range."""
-    null = _number(null, "null code")
+    null = finite_number(null, "null code")
     return max(LOWEST_CODE, min(HIGHEST_CODE, int(math.floor(null + 0.5))))
 
 
 def next_code(code, difference, step):
     """Code to try after one pair: the null that a step of D per code predicts, never the code itself."""
-    code = _code(code)
-    difference = _number(difference, "flat-top difference")
-    step = _number(step, "difference per code")
-    if step == 0:
-        raise MeasureError("zero difference per code")
-    guess = trim_code(code - difference / step)
+    guess = trim_code(step_null(code, difference, step))
     if guess != code:
         return guess
     toward = 1 if (difference < 0) == (step > 0) else -1
@@ -88,7 +73,7 @@ def best_code(differences):
     """Code of the smallest |D| among {code: D}, the lower code on a tie."""
     if not differences:
         raise MeasureError("no flat-top differences")
-    checked = {_code(code): _number(value, f"flat-top difference at code {code}")
+    checked = {_code(code): finite_number(value, f"flat-top difference at code {code}")
                for code, value in differences.items()}
     return min(checked, key=lambda code: (abs(checked[code]), code))
 
@@ -96,8 +81,8 @@ def best_code(differences):
 def step_null(code, difference, step):
     """Fractional null that one point and a known D per code predict, unclipped."""
     code = _code(code)
-    difference = _number(difference, "flat-top difference")
-    step = _number(step, "difference per code")
+    difference = finite_number(difference, "flat-top difference")
+    step = finite_number(step, "difference per code")
     if step == 0:
         raise MeasureError("zero difference per code")
     return code - difference / step
@@ -105,8 +90,8 @@ def step_null(code, difference, step):
 
 def agreement_pct(model, transistors):
     """100 |model - transistors| / transistors, for flat-tops of one event."""
-    model = _number(model, "model flat-top")
-    transistors = _number(transistors, "transistor flat-top")
+    model = finite_number(model, "model flat-top")
+    transistors = finite_number(transistors, "transistor flat-top")
     if transistors <= 0:
         raise MeasureError("transistor flat-top not positive")
     return 100.0 * abs(model - transistors) / transistors

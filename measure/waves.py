@@ -6,6 +6,17 @@ class MeasureError(Exception):
     pass
 
 
+def finite_number(value, what):
+    """value as a finite float, or a MeasureError that names what it is."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite")
+    return number
+
+
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):

@@ -39,9 +39,9 @@ def linearity(folder, parameters, step):
 def calibration(folder, parameters):
     """One whole search on the model, with each comparison, and the sweep of every code."""
     image = compile_bench(os.path.join(folder, "search_tb.vvp"), SEARCH, "search_tb")
-    output = simulate(image, f"parameters={parameters}", "mode=check", "record")
+    output = simulate(image, f"parameters={parameters}", "mode=search", "record")
     print(output, end="")
-    report("failures", figure(output, "failures", "search_tb"))
+    report("calibrated_code", figure(output, "code", "search_tb"))
 
 
 def main():

@@ -235,6 +235,36 @@ emptying by its exact exponential, so long steps stay accurate on slow ramps, an
 settled once its fast parts have caught up (1 to 2 mV). A search takes about 4 s and a whole parameter
 set of the logic bench about 30 s.
 
+**Integrator follower in the model.** The first model's flat-top at 10 pC lay 1.5% under the transistors
+at tt and 1.8 to 2.1% under the ideal at every corner. A transistor run at tt showed why. While SW_AUX is
+still closed, the op-amp cannot follow C_LPF's current as the chain falls, so sum had dropped 83 mV below
+V_AUX0 when SW_AUX opened 10.6 ns after the event began (and 375 mV a few ns later). The charge that
+brings sum back after the opening flows through C_AUX and stays in the flat-top, as does the 3.8 mV across
+the closed switch. The model's integrator now answers with a 5 ns follower, counts sum's own capacitance
+(0.5 pF) and the switch's 100 ohm, and the agreement at tt became 0.55%. These three values are design
+estimates checked against that one run, not block-run measurements.
+
+**Q0 term of the model.** The model's null of the 10 pC Q0 term lies at code 8.6, 7.6 and 10.3 at tt,
+ss_cold and ff_hot (model bench, scratch runs on this commit's parameters), where the channel's own lay at
+7.1, 8.8 and 5.2 in CI. A transistor pair at ff_hot with a 1 pC baseline shows two causes. The channel's
+aux_out lies 1.5 mV below its quiet level at the event, a tail of C_AUX's emptying after the baseline's
+time-out, while the model's lies 1.0 mV above, its follower's error under the baseline's slow decay.
+In the height that is about 3.3% of Q0. The rest, about 2%, was not traced. Two versions of the model's
+follower that learn a steady load (a proportional-integral one and a high-pass one) left 7 mV at the
+event instead, because the current learned while SW_AUX was open unwound after it closed, and were
+dropped. The calibration on the model still ends within two codes of the channel's null, which the
+rejection rows check on the transistors at every corner and sample.
+
+**Sink current inside the channel.** Inside the channel the sinks run at 9.30 uA at tt, not the 10.08 uA
+of the sinks block bench, because the channel's own bias mirror feeds sink_bias. The model takes the
+value from the channel netlist.
+
+**Operating points of the sink runs.** An operating point of the whole channel with the sink nodes forced
+needed gmin stepping and took about 12 s, and one seeded from another state did not converge. One
+transient now walks through every sink state, and each state's own operating point starts from that
+walk's node voltages, which converges directly in about 2.5 s. The walk's own currents are not used,
+because the sink bias settles over hundreds of ns after a trim step.
+
 **Reset during an injection.** A reset of the logic in the middle of an injection leaves cal_in falling
 for up to 50 us, so the next search could start on a moving input. The search's first bit now waits out
 a whole fall before it injects, and the logic bench starts a search right after such a reset.

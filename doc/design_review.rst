@@ -54,7 +54,8 @@ review of the first cut. A run named as pending is listed in signoff/pending wit
      - serious
      - Trim table offset by half a step, StrongARM offset sigma at most 0.5 mV, C_F and the chain both
        take csp_out.
-     - rejection_mismatch (pending until the model and search exist); hold bench
+     - rejection_mismatch at the model's code; the model takes the hold's offset and droop from
+       block runs inside the channel; hold bench
    * - R7
      - A held flat-top must survive the slow cal_in fall of 50 to 100 us; pedestal and kickback land on
        one side only.
@@ -75,7 +76,7 @@ review of the first cut. A run named as pending is listed in signoff/pending wit
      - The calibration logic had no way to inject charge.
      - serious
      - The logic drives cal_base and cal_fire for the pulser behind cal_in.
-     - logic bench (pending)
+     - logic bench (row logic_bench), which checks the injection sequence on the model
    * - R11
      - A second event during the hold time stacks on the held charge with undefined timers.
      - minor
@@ -111,8 +112,8 @@ review of the first cut. A run named as pending is listed in signoff/pending wit
        cancels in place of the sink mismatch.
      - serious
      - Held for the plan. Fixed in the chain: its time constants sum to about 9.5 ns. The calibration's
-       earlier baseline belongs to the logic.
-     - row chain_settling; row rejection_40p (baseline 1 us old); pending: calibration_logic
+       baseline comes 0.1 us before its charge, as in the rejection row.
+     - row chain_settling; row rejection_40p (baseline 1 us old); logic bench
    * - S4
      - At ff_hot V_th1 lies 2.15 V below V_Q, so a 2 pC calibration pulse never starts a reset.
      - serious
@@ -124,10 +125,10 @@ review of the first cut. A run named as pending is listed in signoff/pending wit
      - Block decks draw different mismatch than the channel deck for the same seed, so the trim code
        is found for other devices.
      - serious
-     - Held for the plan. The rejection bench now searches the code on the channel's own flat-tops in the
-       same run folder and sample. The model, still to be built, must take its parameters from the
-       channel netlist in the same way.
-     - rejection_mismatch; pending: model
+     - Held for the plan. Every model parameter comes from runs of the whole channel netlist, with the
+       block under test set by sources added after it, in the same run folder and sample as the
+       rejection bench's transistor runs.
+     - rejection_mismatch at the model's code; model_agreement
    * - 14
      - At the end of a hold, closing SW_AUX lifts sum by 0.5 V, lpf_end follows through C_LPF, the arm
        trips 10 ns later and busy pulses twice for every event.

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // calibration search around the channel model, at one parameter set.
-//   +mode=search  runs one search and prints the code it finds
+//   +mode=search  runs one search and prints the code it finds; with +record,
+//                 after the sweep of every code, and each comparison
 //   +mode=check   sweeps every code on the model, runs the search, a start
 //                 during a search and a reset in the middle of one, and
 //                 prints each failed check and their count
@@ -173,6 +174,10 @@ module search_tb;
     #(1000 * PERIOD);
 
     if (mode == "search") begin
+      if ($test$plusargs("record")) begin
+        exhaustive();
+        #(100 * PERIOD);
+      end
       search(found);
       $display("code = %0d", found);
       $finish;

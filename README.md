@@ -65,6 +65,31 @@ the core its layout), and signoff/core.toml signs the core off alone: DRC, LVS, 
 row core_trim at the three corners. The other cells are simulated from their schematics with estimated
 wire loads.
 
+## Model and calibration logic
+
+model/ holds a real-number SystemVerilog model of the channel, one file a block: the CSP as a charge
+integrator with C_F, R_F, SW_F, its floor and top, the thresholds, the two sinks with the trim table, the
+chain into C_LPF with the arm on its RC copy, the integrator on C_AUX with its follower while SW_AUX is
+closed, the ctrl timers, and the hold with its offset and droop. It reads its parameters from a file that
+benches/parameters.py writes from runs of the whole channel netlist at the same corner and mismatch
+sample: I_res1 and I_res2 at every code from operating points with the sink nodes set by added sources,
+C_F as charge over the csp_out step, R_F from its decay, C_AUX, C_LPF, C_CAL and the chain's delay from one
+transient with SW_AUX held open, the threshold taps, and the hold's offset and droop at the calibration's
+level. The model runs in Icarus.
+
+rtl/cal_search.sv is the start-up calibration search on dvdd at 10 MHz (clk, rst_n, start, done, trim[3:0],
+hold_en, cmp_en, cmp_out, cal_base, cal_fire). From the MSB it sets each bit, injects 2 pC on a zero
+baseline with hold_en, waits out cal_in's 50 us fall, injects 2 pC 0.1 us after a 1 pC baseline with
+cmp_en, and clears the bit when cmp_out says that the second flat-top is higher. flow/run.py takes it
+through the kit's stock OpenROAD flow at the slow and fast library corners (`make flow`).
+
+The benches that use them are command benches in signoff/channel.toml: `model` compares the model's 10 pC
+flat-top with the transistors' at each corner, `logic` runs the search around the model at the parameter
+sets in tests/cases/model_*.txt against an exhaustive sweep of every code, with a start during a search
+and a reset in the middle of one, and an Icarus reset test, and `flow` prints the flow's violations and
+slacks. The rejection bench runs the search on the model at each corner and mismatch sample and checks
+the transistors at the code it finds. doc/datasheet.rst is the channel's reference manual.
+
 ## Results
 
 All channel figures come from the signoff run of .ci/run on a clean clone of commit 6a15eb4, with the core

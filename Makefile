@@ -60,12 +60,13 @@ rtl-lint:
 datasheet: netlist layout
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@mkdir -p build/datasheet
-	git describe --always --dirty > build/datasheet/commit
 	status=0; \
-	for bench in inl recovery enc rejection rejection_40p; do \
+	for bench in inl recovery enc rejection rejection_40p model; do \
 	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/channel.toml $$bench --corner $$corner --samples 0 \
-	      --out build/datasheet/$${bench}_$$corner || status=1; \
+	    run=build/datasheet/$${bench}_$$corner; \
+	    commit=$$(git describe --always --dirty); \
+	    signoff sim signoff/channel.toml $$bench --corner $$corner --samples 0 --out $$run || status=1; \
+	    echo $$commit > $$run/commit || status=1; \
 	  done; \
 	done; \
 	$(PYTHON) doc/plot_datasheet.py --runs build/datasheet --out doc && exit $$status

@@ -1,0 +1,554 @@
+conserve-span fast-reset charge-sensitive channel
+=================================================
+
+The channel reads one silicon strip of 10 to 40 pF in IHP SG13G2. A charge-sensitive preamplifier (CSP)
+integrates the strip's charge on C_F = 1 pF and saturates near 1 pC. A larger event starts a fast reset:
+sink 1 drains the input at a fixed current I_res1 while sink 2 draws I_res2 from the summing node of an
+integrator on C_AUX, and C_LPF, driven from csp_out through an RC chain, returns the charge that csp_out
+gives back as it ramps up. Once the reset has ended, aux_out holds the flat-top
+
+    V_FT = (C_LPF / C_F) (Q1 / C_AUX)
+
+from 2 to 20 pC, and the charge Q0 that a pre-event baseline left on C_F cancels because C_LPF equals C_F
+and I_res2 equals I_res1. A 4-bit trim on I_res2 removes what mismatch leaves, and a calibration search at
+start-up finds its code from two flat-tops held on matched capacitors and compared by a StrongARM
+comparator.
+
+Function
+--------
+
+An event first trips the arm comparator, which opens SW_AUX across C_AUX when csp_out falls 50 mV below
+aref, an 8.4 ns RC copy of itself. When csp_out crosses V_th1 the reset starts: both sinks run at about
+9.3 uA, and SW_F takes R_F out of the loop. Above V_th3, 330 mV under V_th2, a tenth of each sink runs
+alone, so the reset ends at V_th2, just below the resting level V_Q, whatever the strip's capacitance. The
+read strobe comes 0.6 us after the reset ends, and SW_AUX closes 1.0 us after it. An arm that no reset
+follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event leaves C_AUX empty.
+
+.. list-table:: One 10 pC event at tt, 10 pF strip (transistor run with the channel's harness)
+   :header-rows: 1
+
+   * - Instant after the event starts
+     - Time
+   * - arm, SW_AUX opens
+     - 10 ns
+   * - csp_out crosses V_th1
+     - 18 ns
+   * - reset starts, sinks on, SW_F open
+     - 22 ns
+   * - slow end of the reset (csp_out above V_th3)
+     - 1.06 us
+   * - reset ends (csp_out at V_th2)
+     - 1.35 us
+   * - read strobe
+     - 1.99 us
+   * - SW_AUX closes
+     - about 2.35 us
+
+The trim sets I_res2 = I_res1 (1 + 0.01 (code - 7.5)) nominally. Inside the channel at tt the ratio runs
+from 0.912 at code 0 to 1.062 at code 15 in steps of 0.99 to 1.03%.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - digital pin levels
+   * - ibias
+     - input
+     - avdd
+     - 10 uA into the pin
+   * - in
+     - input
+     -
+     - strip; positive charge drives csp_out down
+   * - cal_in
+     - input
+     - 0 to 3 V
+     - 1 pF calibration capacitor to in, driven by the pulser that follows cal_base and cal_fire
+   * - csp_out
+     - output
+     -
+     - CSP output, V_Q at rest
+   * - aux_out
+     - output
+     -
+     - flat-top output, V_AUX0 at rest
+   * - trim[3:0]
+     - input
+     - dvdd
+     - I_res2 trim code
+   * - hold_en
+     - input
+     - dvdd
+     - the next flat-top is held on the first hold capacitor
+   * - cmp_en
+     - input
+     - dvdd
+     - the next flat-top is held on the second hold capacitor and compared with the first
+   * - cmp_out
+     - output
+     - dvdd
+     - high when the second held flat-top lies above the first, valid from a read strobe to the next
+   * - busy
+     - output
+     - dvdd
+     - high from the arm until SW_AUX closes
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - avdd
+     - 3.0 to 3.6 V, nominal 3.3 V
+   * - dvdd
+     - 1.08 to 1.32 V, nominal 1.2 V
+   * - Temperature
+     - -20 to 85 C
+   * - Strip
+     - 10 to 40 pF from in to avss, with 20 ohm in series
+   * - Signal
+     - positive charge as a current triangle of 25 ns rise and 25 ns fall
+   * - Bias
+     - 10 uA into ibias
+   * - cal_in
+     - driven through 50 ohm with 25 ns rising edges; every fall takes 50 us
+   * - Loads
+     - csp_out and aux_out 1 pF each; digital outputs 10 fF
+   * - Digital inputs
+     - dvdd levels through 100 ohm with 1 ns edges
+
+The corners are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
+(3.6 V, 85 C, bcs passives).
+
+Calibration logic
+-----------------
+
+The calibration search (rtl/cal_search.sv) runs on dvdd from a 10 MHz clock. A rising edge of start
+begins a search, and a start during a search is ignored. From the most significant bit down, the logic
+sets the bit, injects 2 pC on a zero baseline with hold_en, waits for cal_in's fall, injects 2 pC on a
+1 pC baseline with cmp_en and clears the bit if cmp_out is high. After bit 0, trim holds the code and done
+rises. rst_n clears every register at once and is released on the clock after two edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; trim returns to code 8
+   * - start
+     - input
+     - a rising edge starts a search (synchronised)
+   * - cmp_out
+     - input
+     - the channel's comparison (synchronised)
+   * - done
+     - output
+     - low during a search, high after it until the next start
+   * - trim[3:0]
+     - output
+     - code 8 after reset, the found code after a search
+   * - hold_en, cmp_en
+     - output
+     - to the channel's pins of the same name
+   * - cal_base
+     - output
+     - the pulser drives cal_in to 1 V (1 pC)
+   * - cal_fire
+     - output
+     - the pulser drives cal_in 2 V higher (2 pC)
+
+.. list-table:: Sequence of one bit, in 0.1 us clocks
+   :header-rows: 1
+
+   * - Step
+     - Clocks
+   * - trim set, its bias settles (the first bit also waits a whole fall)
+     - 20
+   * - hold_en, then cal_fire one clock later; held for the reset, strobe and SW_AUX closing
+     - 31
+   * - cal_in falls
+     - 600
+   * - cmp_en, cal_base one clock later, cal_fire one clock after that (0.1 us spacing)
+     - 32
+   * - cmp_out read at the end of the event window; cal_in falls
+     - 600
+
+A whole search takes about 0.58 ms. The baseline comes one clock (0.1 us) before the calibration charge,
+the spacing of the rejection row, so that the residue of R_F's decay and the chain's lag behind it are
+trimmed as the row sees them.
+
+Results
+-------
+
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit 3dc064f,
+with the core extracted from its layout and the other cells simulated from their schematics, except where
+the source column says otherwise. The logic's figures do not depend on a process corner and stand under
+tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 13 13 18
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Flat-top at 10 pC, V_FT
+     - 
+     - 0.711 V
+     - 0.646 V
+     - 0.789 V
+     - transistors, core extracted
+   * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
+     - at most 10%
+     - 0.17%
+     - 0.47%
+     - 0.18%
+     - transistors, core extracted
+   * - INL, 2 to 20 pC
+     - at most 1% FS
+     - 0.042%
+     - 0.032%
+     - 0.081%
+     - transistors, core extracted
+   * - Rejection of 1 pC under 10 pC, at the model's code
+     - at least 95%
+     - 99.08%
+     - 99.13%
+     - 98.13%
+     - transistors at the model's code
+   * - Rejection under mismatch, 10 samples
+     - at least 95%
+     - 98.85 to 99.74%
+     - 
+     - 
+     - transistors at each sample's model code
+   * - Rejection at code 8
+     - printed
+     - 99.08%
+     - 99.13%
+     - 97.04%
+     - transistors, core extracted
+   * - CSP gain nonlinearity, 0 to 0.8 pC
+     - at most 1%
+     - 0.105%
+     - 0.072%
+     - 0.084%
+     - transistors, core extracted
+   * - ENC, 10 pF, CR-RC2 1 us (estimate from .noise)
+     - at most 1000 e
+     - 675 e
+     - 548 e
+     - 858 e
+     - transistors, .noise
+   * - Return within 10 mV after 20 pC
+     - at most 5 us
+     - 3.52 us
+     - 3.58 us
+     - 3.43 us
+     - transistors, core extracted
+   * - Return under mismatch, 10 samples
+     - at most 5 us
+     - 3.48 to 3.63 us
+     - 
+     - 
+     - transistors, core extracted
+   * - Return after 20 pC, 40 pF strip
+     - at most 5 us
+     - 3.51 us
+     - 3.56 us
+     - 3.43 us
+     - transistors, core extracted
+   * - CSP phase margin, 40 pF
+     - at least 55 deg
+     - 74.4 deg
+     - 75.0 deg
+     - 74.6 deg
+     - transistors, loop gain
+   * - CSP phase margin, 10 pF
+     - at least 45 deg
+     - 58.2 deg
+     - 58.7 deg
+     - 57.6 deg
+     - transistors, loop gain
+   * - Integrator phase margin
+     - at least 45 deg
+     - 59.3 deg
+     - 63.5 deg
+     - 54.4 deg
+     - transistors, loop gain
+   * - Supply power, idle
+     - at most 6 mW
+     - 4.44 mW
+     - 
+     - 
+     - transistors, transient
+   * - Idle after the supply ramp
+     - at most 50 us
+     - 0.05 us
+     - 0.04 us
+     - 0.11 us
+     - transistors, core extracted
+   * - Rejection, 40 pF, baseline 1 us old, own search
+     - at least 95%
+     - 99.65%
+     - 99.49%
+     - 99.81%
+     - transistors, core extracted
+   * - Rejection, 40 pF, baseline 0.1 us old
+     - 95% (stretch)
+     - 99.06%
+     - 97.39%
+     - 99.96%
+     - transistors, core extracted
+   * - busy pulses per event
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - transistors, core extracted
+   * - Input stress during 20 pC
+     - at most 3.6 V
+     - 2.71 V
+     - 2.39 V
+     - 3.03 V
+     - transistors, core extracted
+   * - Held flat-top drift over 120 us
+     - at most 0.2 mV
+     - 0.0033 mV
+     - 0.0017 mV
+     - 0.0486 mV
+     - hold block, schematic
+   * - Arm time-out
+     - 28 to 45 ns
+     - 35.8 ns
+     - 36.7 ns
+     - 34.8 ns
+     - ctrl block, schematic
+   * - Chain time constants in sum
+     - at most 25 ns
+     - 9.7 ns
+     - 11.6 ns
+     - 8.0 ns
+     - lpf block, schematic
+   * - Trim accuracy of the drawn core
+     - at most 0.6%
+     - 0.13%
+     - 0.13%
+     - 0.35%
+     - core extracted alone
+   * - Model flat-top at 10 pC
+     - 
+     - 0.707 V
+     - 0.644 V
+     - 0.784 V
+     - model, parameters from the channel
+   * - Model against transistors at 10 pC
+     - at most 2%
+     - 0.55%
+     - 0.40%
+     - 0.54%
+     - model and transistors
+   * - Calibration bench failures
+     - 0
+     - 0
+     - 
+     - 
+     - RTL and model, Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - RTL, Icarus
+   * - Flow violations (routing, antenna, DRC)
+     - 0
+     - 0
+     - 
+     - 
+     - stock flow
+   * - Slack, slow library, 5% derate
+     - at least 0
+     - 0.373 ns
+     - 
+     - 
+     - stock flow, OpenSTA
+   * - Slack, fast library, 5% derate
+     - at least 0
+     - 0.128 ns
+     - 
+     - 
+     - stock flow, OpenSTA
+   * - Core area
+     - reported
+     - 12,250 um2
+     - 
+     - 
+     - layout
+
+The calibration search on the model ends at codes 8, 8 and 7 at tt, ss_cold and ff_hot, where the
+channel's own null of the 10 pC Q0 term lies at 7.1, 8.9 and 5.3, and at codes 5 to 10 over the mismatch
+samples, each within 1.2 codes of its sample's null. The synthesised logic holds 43 flip-flops and about
+170 cells in 3,500 um2 of the kit's standard cells.
+
+Model
+-----
+
+The real-number model in model/ follows the design's equations block by block and runs in Icarus. Its
+parameters come from runs of the whole channel netlist at the corner and mismatch sample in question,
+with the block under test set by sources added after the channel (benches/parameters.py): I_res1 and
+I_res2 at every code, C_F as charge over the csp_out step, R_F, C_LPF, C_AUX, C_CAL, the chain's delay,
+V_Q, the thresholds, and the hold's offset and droop at the calibration's level. The integrator's
+follower while SW_AUX is closed (5 ns response, 0.5 pF on sum, 100 ohm switch), the comparator and gate
+delays and the ctrl timings are design values.
+
+.. list-table:: Model parameters from the channel netlist (model bench, same CI run)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - C_F, charge over the csp_out step
+     - 1.024 pF
+     - 1.123 pF
+     - 0.929 pF
+   * - C_LPF
+     - 1.016 pF
+     - 1.116 pF
+     - 0.916 pF
+   * - C_AUX
+     - 13.98 pF
+     - 15.38 pF
+     - 12.59 pF
+   * - R_F
+     - 2.01 Mohm
+     - 2.78 Mohm
+     - 1.32 Mohm
+   * - I_res1
+     - 9.30 uA
+     - 9.17 uA
+     - 9.43 uA
+   * - I_res2/I_res1 at code 8
+     - 0.9922
+     - 0.9921
+     - 0.9926
+   * - V_Q, V_th1, V_th2, V_th3
+     - 3.056, 1.481, 3.050, 2.716 V
+     - 2.782, 1.455, 2.778, 2.496 V
+     - 3.325, 1.495, 3.312, 2.925 V
+   * - V_AUX0
+     - 0.643 V
+     - 0.691 V
+     - 0.595 V
+   * - Chain delay
+     - 9.76 ns
+     - 11.67 ns
+     - 8.04 ns
+   * - Hold offset
+     - -0.04 mV
+     - +0.04 mV
+     - -0.04 mV
+   * - Held-node drift
+     - -0.093 mV/100 us
+     - -0.090 mV/100 us
+     - -0.055 mV/100 us
+
+The hold's offset is found by bisection to 0.08 mV. The held-node drift is read from an operating point of
+the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
+of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
+over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term
+lies at 8.6, 7.6 and 10.3. At ff_hot that is 5 codes from the channel's, because the model's aux_out
+holds no tail of C_AUX's emptying at the event, and about 2% of Q0 of the difference is not traced; the
+calibration's 2 pC on cal_in lands 1.7 codes from the channel's null there.
+
+Outside CI, `make model-linearity` sweeps the flat-top from 2 to 20 pC in 0.25 pC steps and
+`make model-calibration` records a whole calibration with the sweep of every code, both on
+tests/cases/model_typical.txt.
+
+.. list-table:: Records on the model (make targets on commit 3dc064f, parameter sets from tests/cases)
+   :header-rows: 1
+
+   * - Parameter set
+     - INL, 2 to 20 pC in 0.25 pC steps
+     - Slope
+     - Difference at codes 7, 8, 9 (2 pC on 1 pC less on 0)
+     - Best code
+     - Search
+   * - tt (model_typical)
+     - 0.039% FS
+     - 70.96 mV/pC
+     - -0.81, -0.11, +0.57 mV
+     - 8
+     - 8
+   * - ss_cold
+     - 0.026% FS
+     - 64.53 mV/pC
+     - -0.97, -0.26, +0.41 mV
+     - 8
+     - 8
+   * - ff_hot
+     - 0.046% FS
+     - 78.83 mV/pC
+     - -0.35, +0.33, +1.02 mV
+     - 8
+     - 7
+
+Every record ran to its end, with no failure. At ff_hot the search ends one code below the best code of
+the sweep, as a binary search does when the difference at the best code is positive; the logic bench
+allows one step.
+
+Curves
+------
+
+.. figure:: flat_top.png
+
+   Flat-top against charge at the three corners, with the residuals from each corner's least-squares
+   line (transistors, core extracted).
+
+.. figure:: q0_trim.png
+
+   Q0 term of the flat-top against trim code, 10 pF strip with the baseline 0.1 us before the event and
+   40 pF strip with the baseline 1 us and 0.1 us before it, at the codes that the rejection benches ran,
+   with the model's term at every code.
+
+.. figure:: return.png
+
+   csp_out after a 20 pC event on a 10 pF strip, and its distance from the pre-event level.
+
+.. figure:: noise.png
+
+   Output noise density of the CSP from .noise, with the ENC of each corner (an estimate from .noise,
+   CR-RC2 shaping with both time constants 1 us).
+
+.. figure:: core_layout.png
+
+   The drawn core: sinks with their trim in one row with end dummies, C_F and C_LPF in a common-centroid
+   square inside a dummy ring.
+
+The plots are drawn by doc/plot_datasheet.py from the runs that `make datasheet` leaves in build/datasheet,
+and the layout by doc/plot_core_layout.py.

@@ -92,18 +92,20 @@ the transistors at the code it finds. doc/datasheet.rst is the channel's referen
 
 ## Results
 
-All channel figures come from the signoff run of .ci/run on a clean clone of commit 6a15eb4, with the core
+All figures come from the signoff run of .ci/run on a clean clone of commit 3dc064f, with the core
 extracted from its layout and every other cell simulated from its schematic. The corners are the
 specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
+The model rows compare the real-number model with the transistors, and the logic and flow rows come from
+Icarus and the stock OpenROAD flow, which no corner changes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical: flat-top error at 10 pC | at most 10% | 0.17% |  |  | met |
 | function | at most 10% | 0.17% | 0.47% | 0.18% | met |
 | inl, 2 to 20 pC | at most 1% FS | 0.042% | 0.032% | 0.081% | met |
-| rejection, 1 pC under 10 pC, trimmed | at least 95% | 99.86% | 99.83% | 99.75% | met |
-| rejection_untrimmed (code 8) | printed | 99.07% | 99.14% | 96.98% |  |
+| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 99.08% | 99.13% | 98.13% | met |
+| rejection_untrimmed (code 8) | printed | 99.08% | 99.13% | 97.04% |  |
 | csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.105% | 0.072% | 0.084% | met |
 | enc, 10 pF, CR-RC2 1 us | at most 1000 e | 675 e | 548 e | 858 e | met |
 | return after 20 pC | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
@@ -112,6 +114,12 @@ specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passive
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
 | power, idle | at most 6 mW | 4.44 mW |  |  | met |
 | startup, idle after the supply ramp | at most 50 us | 0.05 us | 0.04 us | 0.11 us | met |
+| model_agreement, model against transistors at 10 pC | at most 2% | 0.55% | 0.40% | 0.54% | met |
+| logic_bench, failed checks | 0 | 0 |  |  | met |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
+| flow_violations | 0 | 0 |  |  | met |
+| flow_slack_slow, 5% derate | at least 0 ns | 0.373 ns |  |  | met |
+| flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
 | return_40p, 40 pF strip (project) | at most 5 us | 3.51 us | 3.56 us | 3.43 us | met |
 | rejection_40p, baseline 1 us old (project) | at least 95% | 99.65% | 99.49% | 99.81% | met |
@@ -120,30 +128,29 @@ specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passive
 | hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
-| rejection_mismatch, 10 samples | at least 95% | 99.47% to 99.99% | | | met |
+| rejection_mismatch, 10 samples, at the model's code | at least 95% | 98.85% to 99.74% | | | met |
 | return_mismatch, 10 samples | at most 5 us | 3.48 us to 3.63 us | | | met |
 | core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
-| model_agreement, logic and flow rows | | | | | not built, pending |
 
-The same CI run gives the core SIGNOFF PASS (DRC, LVS, extraction, core_trim and the planted layout fault).
-The channel configuration ends in SIGNOFF OPEN, because the model, logic and flow rows in signoff/pending
-are not built yet.
+Both configurations end in SIGNOFF PASS: the channel, with its three planted faults caught (the CSP's
+pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function, and a reversed decision in the search
+by logic_bench), and the core (DRC, LVS, extraction, core_trim and the planted layout fault).
+signoff/pending is empty.
 
-The flat-top of a 10 pC event is 0.711 V at tt against an ideal 0.712 V with C_AUX measured at 14.05 pF.
-The rejection bench searches the trim code on the channel's own flat-tops at each corner and sample. It
-ends at codes 7, 9 and 5 at tt, ss_cold and ff_hot, with the null of the Q0 term at 7.1, 8.8 and 5.2, and
-the 10 mismatch samples' nulls lie between 5.5 and 9.6. On aux_out's level above its quiet value, which
-a self-triggered readout sees, the trimmed rejection is 98.8%, 99.4% and 97.6%, and C_AUX holds -0.7,
-+0.3 and -1.6 mV at the event. With a 40 pF strip the nulls are 8.4, 7.5 and 5.2 for a baseline 1 us old
-and 9.0, 10.6 and 5.0 for one 0.1 us old. The baseline 1 us old is injected as 1.0 pC, and what is left
-of it at the event (0.61, 0.72 and 0.45 pC) is its Q0.
+The model's flat-top at 10 pC is 0.707, 0.644 and 0.784 V at tt, ss_cold and ff_hot, against 0.711, 0.646
+and 0.789 V from the transistors. The calibration search on the model ends at codes 8, 8 and 7 at the
+three corners, where the channel's own null of the 10 pC Q0 term lies at 7.1, 8.9 and 5.3, and at codes
+5 to 10 over the 10 mismatch samples, each within 1.2 codes of that sample's null (5.6 to 9.6). The
+model's own null of the 10 pC term lies at 8.6, 7.6 and 10.3, so at ff_hot it is 5 codes off the
+channel's, while the calibration, which injects 2 pC through cal_in, lands 1.7 codes off. doc/design_notes.rst
+gives what was traced of that gap. On aux_out's level above its quiet value the trimmed rejection is
+99.9%, 99.5% and 99.8%, and C_AUX holds -0.7, +0.3 and -1.6 mV at the event. With a 40 pF strip the
+baseline 1 us old is injected as 1.0 pC, and what is left of it at the event is its Q0.
 
-The ENC is dominated by R_F (583 e at tt). The fold sink and the input device add about 200 e each. In a
-pile-up pair (a second 10 pC event about 0.35 us after the first reset ends) the read strobe follows the
-second reset by 0.64 us and the flat-top holds both charges (1.42 V at tt). The return is set by a
-kick of csp_out when SW_AUX closes, 1 us after the reset (22 mV at tt). In the same run csp_out was
-back within 10 mV 2.40 us after the 20 pC event started, before that kick.
+The ENC is dominated by R_F. In a pile-up pair (a second 10 pC event about 0.35 us after the first reset
+ends) the read strobe follows the second reset and the flat-top holds both charges. The return is set by
+a kick of csp_out when SW_AUX closes, 1 us after the reset.
 
 Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess for the two held
 nodes of the hold, because the channel's DC operating point does not converge without them. The ctrl
@@ -152,7 +159,7 @@ integrator's at the op-amp's inverting input, which is why csp and integrator ha
 pins.
 
 The crossings (doc/crossings.rst, made by `make crossings` on commit 4e8aa91, whose circuits are those
-of 6a15eb4) ran every block's shortest bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with
+of this commit) ran every block's shortest bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with
 bcs passives and ff with wcs passives. Every run finished and every row was met.
 
 ## Set-up
@@ -168,11 +175,18 @@ On a machine with ngspice, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT` an
 configuration in signoff/. One bench at one corner runs with `make bench BENCH=recovery CORNER=ss_cold`.
 `make crossings` runs each block's shortest bench at the five crossings of the specification's ranges,
 outside CI, and writes doc/crossings.rst. `make doc/core_layout.png` redraws the layout picture.
+`make flow` takes the calibration logic through the stock flow alone. `make model-linearity` and
+`make model-calibration` make the model's records (the flat-top from 2 to 20 pC in 0.25 pC steps, and a
+whole calibration with the sweep of every code) from tests/cases/model_typical.txt, or from the set named
+by MODEL_PARAMETERS. `make datasheet` runs the benches behind the datasheet's curves at the three corners
+and draws them.
 
 ## Tools
 
-The project needs ngspice (45), xschem, Magic, the IHP SG13G2 kit (0.3.0) and `signoff`, the sign-off
-command installed on the design machines. `signoff run signoff/channel.toml` runs every bench at every
+The project needs ngspice (45), xschem, Magic, the IHP SG13G2 kit (0.3.0), Icarus Verilog (13.0) for the
+model and the logic's benches, the OpenROAD flow scripts at `FLOW_HOME` with Yosys, OpenROAD, OpenSTA and
+KLayout for the logic's flow, matplotlib for the datasheet's curves, and `signoff`, the sign-off command
+installed on the design machines. `signoff run signoff/channel.toml` runs every bench at every
 corner with the core extracted and judges it against the locked limits in signoff/channel.limits.toml.
 `signoff run signoff/core.toml` signs off the drawn core against signoff/core.limits.toml. What is not
 met or not built yet is listed in signoff/pending, which CI prints. Only a run whose last line reads
@@ -180,7 +194,9 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-That .ci/run took 2103 s on 8 cores, of which the channel's signoff benches took 2062 s, against the
-specification's aim of 30 minutes. The trim searches (6 to 9 whole-channel runs at each corner and
-mismatch sample) and the 40 pF rejection bench take most of it. On a 2-core machine the same run would
-pass CI's 120-minute limit.
+That .ci/run took 3095 s on 8 cores, against the specification's aim of 30 minutes, while a datasheet run
+of two simulations at a time shared the machine. The rejection bench now makes the model's block runs at
+each corner and mismatch sample (about 2.5 minutes each), the model bench makes them again at each corner,
+and the stock flow takes about 5 minutes. On a 2-core machine the same run would pass CI's 120-minute
+limit, so the block runs and the 40 pF bench's own trim search are the places to cut before the project
+moves to a smaller machine.

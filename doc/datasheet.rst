@@ -550,5 +550,7 @@ Curves
    The drawn core: sinks with their trim in one row with end dummies, C_F and C_LPF in a common-centroid
    square inside a dummy ring.
 
-The plots are drawn by doc/plot_datasheet.py from the runs that `make datasheet` leaves in build/datasheet,
-and the layout by doc/plot_core_layout.py.
+doc/plot_datasheet.py drew the four curves from the folder of the CI signoff run of commit 3dc064f
+(`python3 doc/plot_datasheet.py --signoff-run build/signoff/channel --commit 3dc064f`), and
+doc/plot_core_layout.py drew the layout. `make datasheet` runs the same benches at the three corners
+outside CI and draws the curves from them.

@@ -5,8 +5,9 @@ import re
 import sys
 import textwrap
 
-# this script generated doc/flat_top.png, doc/q0_trim.png, doc/return.png and doc/noise.png
-# from the runs that `make datasheet` leaves in build/datasheet
+# this script generated doc/flat_top.png, doc/q0_trim.png, doc/return.png and doc/noise.png, from
+# the folder of a CI signoff run (--signoff-run, --commit) or from the runs that `make datasheet`
+# leaves in build/datasheet
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -82,14 +83,21 @@ class Runs:
         self.folder = folder
         self.corners = corners
 
+    def top(self, bench, corner):
+        """Folder of one signoff sim run of a bench at a corner."""
+        return os.path.join(self.folder, f"{bench}_{corner}")
+
+    def pattern(self, benches):
+        return f"{benches[0]}_<corner>" if len(benches) == 1 else "<bench>_<corner>"
+
     def run(self, bench, corner):
-        path = os.path.join(self.folder, f"{bench}_{corner}", "spec", bench, corner)
+        path = os.path.join(self.top(bench, corner), "spec", bench, corner)
         if not os.path.isdir(path):
             raise MeasureError(f"no run of {bench} at {corner} in {self.folder}")
         return path
 
     def commit(self, bench, corner):
-        path = os.path.join(self.folder, f"{bench}_{corner}", "commit")
+        path = os.path.join(self.top(bench, corner), "commit")
         if not os.path.exists(path):
             raise MeasureError(f"missing file {path}")
         with open(path) as handle:
@@ -102,7 +110,7 @@ class Runs:
         """Cells simulated from their extracted layout in every run of a bench."""
         found = None
         for corner in self.corners:
-            folder = os.path.join(self.folder, f"{bench}_{corner}", "netlists")
+            folder = os.path.join(self.top(bench, corner), "netlists")
             if not os.path.isdir(folder):
                 raise MeasureError(f"no netlists of {bench} at {corner} in {self.folder}")
             names = {name[:-len(".spice")] for name in os.listdir(folder)
@@ -115,7 +123,7 @@ class Runs:
         if folder.startswith(ROOT + os.sep):
             folder = os.path.relpath(folder, ROOT)
         named = benches[0] if len(benches) == 1 else ", ".join(benches[:-1]) + " and " + benches[-1]
-        where = f"{benches[0]}_<corner>" if len(benches) == 1 else "<bench>_<corner>"
+        where = self.pattern(benches)
         commits = list(dict.fromkeys(self.commit(bench, corner) for bench in benches for corner in self.corners))
         extracted = sorted(set.intersection(*(set(self.extracted(bench)) for bench in benches)))
         netlist = (f"{', '.join(extracted)} extracted, other blocks from schematics" if extracted
@@ -124,6 +132,25 @@ class Runs:
                 f"runs {os.path.join(folder, where)}, commit{'s' * (len(commits) > 1)} {', '.join(commits)}. "
                 f"Transistors, {netlist}.")
         return text + (" " + note if note else "")
+
+
+class SignoffRun(Runs):
+    """Every bench of one signoff run, such as CI's, in the folder that it leaves."""
+
+    def __init__(self, folder, corners, commit):
+        super().__init__(folder, corners)
+        if not commit:
+            raise MeasureError("a signoff run needs the commit that it ran")
+        self.commit_name = commit
+
+    def top(self, bench, corner):
+        return self.folder
+
+    def pattern(self, benches):
+        return os.path.join("spec", benches[0] if len(benches) == 1 else "<bench>", "<corner>")
+
+    def commit(self, bench, corner):
+        return self.commit_name
 
 
 def new_figure(rows=1, columns=1, **options):
@@ -246,7 +273,7 @@ def plot_noise(runs, path):
 
 
 def model_leaks(runs, corner):
-    folder = os.path.join(runs.folder, f"model_{corner}", "spec", "model", corner)
+    folder = os.path.join(runs.top("model", corner), "spec", "model", corner)
     if not os.path.isdir(folder):
         return None
     log = os.path.join(folder, "command.log")
@@ -321,6 +348,8 @@ def main(argv):
     parser.add_argument("--runs", default=os.path.join(ROOT, "build", "datasheet"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--signoff-run", help="the folder of one signoff run of the channel, in place of --runs")
+    parser.add_argument("--commit", help="the commit of that signoff run")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=", ".join(PLOTS))
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.plots if name not in PLOTS]
@@ -331,7 +360,11 @@ def main(argv):
     matplotlib.use("Agg")
 
     try:
-        runs = Runs(arguments.runs, arguments.corners.split(","))
+        corners = arguments.corners.split(",")
+        if arguments.signoff_run:
+            runs = SignoffRun(arguments.signoff_run, corners, arguments.commit)
+        else:
+            runs = Runs(arguments.runs, corners)
         for name in arguments.plots or PLOTS:
             PLOTS[name](runs, os.path.join(arguments.out, name + ".png"))
     except (MeasureError, OSError) as error:

@@ -160,6 +160,26 @@ def test_caption_without_a_commit_fails(tmp_path):
         runs_with(tmp_path).caption(["enc"])
 
 
+def test_signoff_run_reads_one_folder(tmp_path):
+    write(str(tmp_path / "spec" / "enc" / "tt" / "post.log"), "")
+    write(str(tmp_path / "netlists" / "core.spice"), "")
+    runs = plot.SignoffRun(str(tmp_path), ["tt"], "3dc064f")
+    assert runs.run("enc", "tt") == str(tmp_path / "spec" / "enc" / "tt")
+    text = runs.caption(["enc"])
+    assert "commit 3dc064f" in text and "spec/enc/<corner>" in text and "core extracted" in text
+
+
+def test_signoff_run_needs_its_commit(tmp_path):
+    with pytest.raises(MeasureError):
+        plot.SignoffRun(str(tmp_path), ["tt"], "")
+
+
+def test_signoff_run_missing_bench_fails(tmp_path):
+    runs = plot.SignoffRun(str(tmp_path), ["tt"], "3dc064f")
+    with pytest.raises(MeasureError):
+        runs.run("recovery", "tt")
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         runs_with(tmp_path).run("recovery", "ss_cold")

@@ -24,7 +24,7 @@ alone, so the reset ends at V_th2, just below the resting level V_Q, whatever th
 read strobe comes 0.6 us after the reset ends, and SW_AUX closes 1.0 us after it. An arm that no reset
 follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event leaves C_AUX empty.
 
-.. list-table:: One 10 pC event at tt, 10 pF strip (transistor run with the channel's harness)
+.. list-table:: One 10 pC event at tt, 10 pF strip (a scratch transistor run of benches/harness.inc with the core from its schematic, outside CI and not kept as a bench)
    :header-rows: 1
 
    * - Instant after the event starts
@@ -72,7 +72,7 @@ Pins
    * - in
      - input
      -
-     - strip; positive charge drives csp_out down
+     - strip, whose positive charge drives csp_out down
    * - cal_in
      - input
      - 0 to 3 V
@@ -127,9 +127,9 @@ Operating conditions
    * - Bias
      - 10 uA into ibias
    * - cal_in
-     - driven through 50 ohm with 25 ns rising edges; every fall takes 50 us
+     - driven through 50 ohm with 25 ns rising edges, every fall over 50 us
    * - Loads
-     - csp_out and aux_out 1 pF each; digital outputs 10 fF
+     - csp_out and aux_out 1 pF each, digital outputs 10 fF
    * - Digital inputs
      - dvdd levels through 100 ohm with 1 ns edges
 
@@ -156,7 +156,7 @@ rises. rst_n clears every register at once and is released on the clock after tw
      - 10 MHz
    * - rst_n
      - input
-     - asynchronous reset, active low; trim returns to code 8
+     - asynchronous reset, active low, after which trim is 8
    * - start
      - input
      - a rising edge starts a search (synchronised)
@@ -186,13 +186,13 @@ rises. rst_n clears every register at once and is released on the clock after tw
      - Clocks
    * - trim set, its bias settles (the first bit also waits a whole fall)
      - 20
-   * - hold_en, then cal_fire one clock later; held for the reset, strobe and SW_AUX closing
+   * - hold_en, then cal_fire one clock later, both held through the reset, strobe and SW_AUX closing
      - 31
    * - cal_in falls
      - 600
    * - cmp_en, cal_base one clock later, cal_fire one clock after that (0.1 us spacing)
      - 32
-   * - cmp_out read at the end of the event window; cal_in falls
+   * - cmp_out read at the end of the event window, then cal_in falls
      - 600
 
 A whole search takes about 0.58 ms. The baseline comes one clock (0.1 us) before the calibration charge,
@@ -412,8 +412,8 @@ tt.
 
 The calibration search on the model ends at codes 8, 8 and 7 at tt, ss_cold and ff_hot, where the
 channel's own null of the 10 pC Q0 term lies at 7.1, 8.9 and 5.3, and at codes 5 to 10 over the mismatch
-samples, each within 1.2 codes of its sample's null. The synthesised logic holds 43 flip-flops and about
-170 cells in 3,500 um2 of the kit's standard cells.
+samples, each within 1.2 codes of its sample's null. In the flow of the same CI run the synthesised logic
+holds 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
 
 Model
 -----
@@ -482,9 +482,10 @@ The hold's offset is found by bisection to 0.08 mV. The held-node drift is read 
 the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
 of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
 over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term
-lies at 8.6, 7.6 and 10.3. At ff_hot that is 5 codes from the channel's, because the model's aux_out
-holds no tail of C_AUX's emptying at the event, and about 2% of Q0 of the difference is not traced; the
-calibration's 2 pC on cal_in lands 1.7 codes from the channel's null there.
+lies at 8.6, 7.6 and 10.3. At ff_hot that is 5 codes from the channel's. The channel's aux_out still
+holds a tail of C_AUX's emptying at the event, which the model's does not, and that accounts for about 3%
+of Q0. The other 2% or so was not traced. The calibration's 2 pC on cal_in lands 1.7 codes from the
+channel's null there.
 
 Outside CI, `make model-linearity` sweeps the flat-top from 2 to 20 pC in 0.25 pC steps and
 `make model-calibration` records a whole calibration with the sweep of every code, both on
@@ -519,7 +520,7 @@ tests/cases/model_typical.txt.
      - 7
 
 Every record ran to its end, with no failure. At ff_hot the search ends one code below the best code of
-the sweep, as a binary search does when the difference at the best code is positive; the logic bench
+the sweep, as a binary search does when the difference at the best code is positive. The logic bench
 allows one step.
 
 Curves

@@ -202,7 +202,8 @@ trimmed as the row sees them.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit 3dc064f,
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit 0d6e221
+(the run of 3dc064f, from which the curves are drawn, gave every figure the same),
 with the core extracted from its layout and the other cells simulated from their schematics, except where
 the source column says otherwise. The logic's figures do not depend on a process corner and stand under
 tt.
@@ -426,7 +427,7 @@ V_Q, the thresholds, and the hold's offset and droop at the calibration's level.
 follower while SW_AUX is closed (5 ns response, 0.5 pF on sum, 100 ohm switch), the comparator and gate
 delays and the ctrl timings are design values.
 
-.. list-table:: Model parameters from the channel netlist (model bench, same CI run)
+.. list-table:: Model parameters from the channel netlist (model bench, same CI runs)
    :header-rows: 1
 
    * - Parameter

@@ -92,8 +92,9 @@ the transistors at the code it finds. doc/datasheet.rst is the channel's referen
 
 ## Results
 
-All figures come from the signoff run of .ci/run on a clean clone of commit 3dc064f, with the core
-extracted from its layout and every other cell simulated from its schematic. The corners are the
+All figures come from the signoff run of .ci/run on a clean clone of commit 0d6e221, with the core
+extracted from its layout and every other cell simulated from its schematic. The CI run of commit 3dc064f,
+whose folders the datasheet's curves were drawn from, gave every figure the same. The corners are the
 specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
 The model rows compare the real-number model with the transistors, and the logic and flow rows come from
@@ -194,9 +195,9 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-That .ci/run took 3095 s on 8 cores, against the specification's aim of 30 minutes, while a datasheet run
-of two simulations at a time shared the machine. The rejection bench now makes the model's block runs at
-each corner and mismatch sample (about 2.5 minutes each), the model bench makes them again at each corner,
-and the stock flow takes about 5 minutes. On a 2-core machine the same run would pass CI's 120-minute
-limit, so the block runs and the 40 pF bench's own trim search are the places to cut before the project
-moves to a smaller machine.
+That .ci/run took 2878 s on 8 cores with nothing else running, against the specification's aim of 30
+minutes (the run of 3dc064f took 3095 s while a datasheet run shared the machine). The rejection bench
+now makes the model's block runs at each corner and mismatch sample (about 2.5 minutes each), the model
+bench makes them again at each corner, and the stock flow takes about 5 minutes. On a 2-core machine the
+same run would pass CI's 120-minute limit, so the block runs and the 40 pF bench's own trim search are
+the places to cut before the project moves to a smaller machine.

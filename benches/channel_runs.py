@@ -1,10 +1,12 @@
 import os
 import re
 import subprocess
-
-from measure.waves import MeasureError
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.waves import MeasureError  # noqa: E402
 
 
 def environment(name):
@@ -51,3 +53,30 @@ def figure(output, name, run_name):
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    """Runs a deck body after the channel, from the channel's operating point at rest, and prints the
+    figures of its data files: python3 benches/channel_runs.py DECK FIGURE"""
+    from measure.post import FIGURES
+    from parameters import rest
+
+    if len(argv) != 3 or argv[2] not in FIGURES:
+        print(f"usage: python3 benches/channel_runs.py DECK {{{','.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    try:
+        with open(os.path.join(ROOT, argv[1])) as handle:
+            body = handle.read().replace("$ROOT", ROOT)
+        name = os.path.splitext(os.path.basename(argv[1]))[0]
+        run(name, rest().seed + body, name)
+        figures = FIGURES[argv[2]]()
+    except (MeasureError, OSError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        report(key, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

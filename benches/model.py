@@ -1,29 +1,36 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.rejection import agreement_pct, leak_pct, null_code, slope_per_pc  # noqa: E402
+from measure.rejection import agreement_pct, closest_null, leak_pct, slope_per_pc  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
-from parameters import measure_parameters, write_parameters  # noqa: E402
+from parameters import measure_parameters, rest, write_parameters  # noqa: E402
 
 EVENT_PC = 10.0
 UNTRIMMED = 8
 CODES = range(16)
 
-TRANSISTORS = f"""
+EVENT_TIME = 0.15e-6
+
+
+def transistors(seed):
+    """Transistor run at 10 pC and code 8, from rest, to the read strobe."""
+    return f"""
 .include {ROOT}/benches/harness.inc
-.param code={UNTRIMMED} q1={EVENT_PC}p
+.param code={UNTRIMMED} q1={EVENT_PC}p tev={EVENT_TIME:.6g}
+{seed}vtrip trip 0 {{0.75*vdd}}
 .csparam half={{vdd/2}}
 .option method=gear
 .control
-save v(aux_out) v(xchan.strobe)
-tran 2n 3.2u
-meas tran vbase find v(aux_out) at=0.398u
+save v(aux_out) v(xchan.strobe) v(trip)
+stop when v(xchan.strobe) > trip
+tran 2n {EVENT_TIME + 2.5e-6:.6g}
+meas tran vbase find v(aux_out) at={EVENT_TIME - 2e-9:.6g}
 meas tran tstrobe when v(xchan.strobe)=half rise=1
 meas tran vtop find v(aux_out) at=tstrobe
 let height = vtop - vbase
@@ -50,30 +57,43 @@ class Model:
         return figure(output, "ft_v", name), figure(output, "q0_c", name)
 
 
+def q0_terms(model, pool=None, codes=CODES):
+    """Signed Q0 term of the model's 10 pC flat-top at each code, its baseline sized to 1.0 pC at the event.
+    Without a pool the runs are made one after another."""
+    def later(*args):
+        if pool:
+            return pool.submit(model.event, *args)
+        done = Future()
+        done.set_result(model.event(*args))
+        return done
+
+    q0_left = model.event(UNTRIMMED, q0=1.0)[1] * 1e12
+    q0_injected = 1.0 / q0_left
+    events = {code: later(code) for code in codes}
+    plus = {code: later(code, EVENT_PC + 1.0) for code in codes}
+    baselines = {code: later(code, EVENT_PC, q0_injected) for code in codes}
+    leaks = {}
+    for code in codes:
+        event = events[code].result()[0]
+        slope = slope_per_pc(event, plus[code].result()[0])
+        flat_top, q0 = baselines[code].result()
+        leaks[code] = leak_pct(flat_top - event, q0 * 1e12, slope)
+    return leaks
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     parameters = os.path.join(folder, "model_parameters.txt")
-    values = measure_parameters()
+    resting = rest()
+    values = measure_parameters(resting)
     write_parameters(values, parameters)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transistors = pool.submit(run, "transistors_10pc", TRANSISTORS, "model agreement")
+        channel = pool.submit(run, "transistors_10pc", transistors(resting.seed), "model agreement")
         model = Model(folder, parameters)
         ft_model = model.event(UNTRIMMED)[0]
-
-        # Q0 term of the model at every code, its baseline sized to 1.0 pC at the event
-        q0_left = model.event(UNTRIMMED, q0=1.0)[1] * 1e12
-        q0_injected = 1.0 / q0_left
-        events = {code: pool.submit(model.event, code) for code in CODES}
-        plus = {code: pool.submit(model.event, code, EVENT_PC + 1.0) for code in CODES}
-        baselines = {code: pool.submit(model.event, code, EVENT_PC, q0_injected) for code in CODES}
-        leaks = {}
-        for code in CODES:
-            event = events[code].result()[0]
-            slope = slope_per_pc(event, plus[code].result()[0])
-            flat_top, q0 = baselines[code].result()
-            leaks[code] = leak_pct(flat_top - event, q0 * 1e12, slope)
-        ft_transistors = figure(transistors.result(), "height", "transistors_10pc")
+        leaks = q0_terms(model, pool)
+        ft_transistors = figure(channel.result(), "height", "transistors_10pc")
 
     report("ft_model_v", ft_model)
     report("ft_transistor_v", ft_transistors)
@@ -86,8 +106,7 @@ def main():
     report("ratio_c8", values["i_res2_c8"] / values["i_res1"])
     report("hold_offset_mv", values["hold_offset"] * 1e3)
 
-    closest = sorted(CODES, key=lambda code: abs(leaks[code]))[:2]
-    report("model_null_code", null_code(closest[0], leaks[closest[0]], closest[1], leaks[closest[1]]))
+    report("model_null_code", closest_null(leaks))
     for code in CODES:
         report(f"model_leak_c{code}_pct", leaks[code])
     report("model_runs", model.count)

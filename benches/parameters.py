@@ -31,9 +31,10 @@ BEFORE = 5e-9
 EDGE = 1e-9
 AUX_READS = (AUX_PULSE[0] - BEFORE, STRIP_TIME - BEFORE)
 
-# sink runs. A fresh operating point of the channel needs gmin stepping and takes about 12 s, so
-# each state's operating point starts from node voltages that a walk through all states leaves.
-# The walk's own currents are not used, because the sink bias settles over hundreds of ns.
+# sink runs. An operating point of the channel with the sink nodes forced does not converge directly
+# from another state's node voltages, so each state's operating point starts from those that a walk
+# through all states leaves. The walk's own currents are not used, because the sink bias settles
+# over hundreds of ns after a trim step.
 State = namedtuple("State", "name code enable slow time")
 WALK_START = 10e-9
 WALK_SETTLE = 90e-9
@@ -41,15 +42,16 @@ WALK_STEP = 30e-9
 WALK_HOLD = 60e-9
 OFF_AGREEMENT = 0.1e-9
 
-# hold runs at the calibration's level
+# hold runs at the calibration's level. Both capacitors track it from the operating point on, so the
+# first edge of a run is the first one held.
 CALIBRATION_CHARGE = 2e-12
 SEARCH_SPAN = 5e-3
 SEARCH_STEPS = 7
-HOLD_FIRST = 100e-9
-HOLD_MOVE = 130e-9
-HOLD_SECOND = 230e-9
-HOLD_FIRE = 260e-9
-HOLD_READ = 360e-9
+HOLD_FIRST = 30e-9
+HOLD_MOVE = 60e-9
+HOLD_SECOND = 160e-9
+HOLD_FIRE = 190e-9
+HOLD_READ = 290e-9
 HELD_STEP = 10e-3
 
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
@@ -103,8 +105,11 @@ def steps(start, changes, edge=EDGE):
     return points
 
 
+Rest = namedtuple("Rest", "levels nodes seed")
+
+
 def rest():
-    """Levels at rest, and every node for later operating points."""
+    """Levels at rest, and a nodeset file of every node that later runs start from."""
     body = harness() + """
 .control
 op
@@ -130,10 +135,10 @@ print v_q v_in v_aux0 v_th1 v_th2 v_th3 v_floor
         raise MeasureError(f"run {name}: a node voltage is not a number") from None
     if "csp_out" not in nodes or "xchan.xhold.held1" not in nodes:
         raise MeasureError(f"run {name} listed no node voltages")
-    return levels, nodes
+    return Rest(levels, nodes, nodesets(nodes, "parameters_rest.inc"))
 
 
-def chain():
+def chain(seed):
     """C_AUX, C_F, R_F, C_LPF, the chain's delay and C_CAL from one run."""
     peak = 2 * AUX_CHARGE / (AUX_PULSE[1] - AUX_PULSE[0])
     middle = sum(AUX_PULSE) / 2
@@ -142,7 +147,7 @@ def chain():
     # aux_rst starts at avdd, where ctrl holds it at rest
     switch = pwl(steps("{vdd}", [(SWITCH_OPEN, 0)]))
     test_charge = pwl([(0.0, 0), (AUX_PULSE[0], 0), (middle, peak), (AUX_PULSE[1], 0)])
-    body = harness(f"""
+    body = harness(seed + f"""
 .param q1={STRIP_CHARGE:.6g} tev={STRIP_TIME:.6g}
 vfrst xchan.aux_rst 0 pwl({switch})
 iaux xchan.sum 0 pwl({test_charge})
@@ -218,8 +223,9 @@ vfrst xchan.aux_rst 0 0
 """
 
 
-def walk(levels, nodes):
+def walk(resting):
     """A transient through every sink state, which leaves each state's node voltages."""
+    levels, nodes, seed = resting
     vdd_dig = float(environment("SIGNOFF_VDD_DIG"))
     visited = states()
     changes = {"en": [], "slow": [], **{bit: [] for bit in range(4)}}
@@ -236,7 +242,8 @@ def walk(levels, nodes):
     stop = visited[-1].time + EDGE
     probes = " ".join(f"v({node})" for node in nodes)
     trims = "\n".join(f"alter @vtrim{bit}[pwl] = [ {pwl(steps(0.0, changes[bit]))} ]" for bit in range(4))
-    body = harness(".param code=0\n" + forced_sinks(levels) + f"""vfslow xchan.slow 0 pwl({pwl(steps(0.0, changes['slow']))})
+    body = harness(".param code=0\n" + seed + forced_sinks(levels)
+                   + f"""vfslow xchan.slow 0 pwl({pwl(steps(0.0, changes['slow']))})
 vfen xchan.sink_en 0 pwl({pwl(steps(0.0, changes['en']))})
 .option method=gear
 """) + f"""
@@ -274,14 +281,14 @@ print i_in i_sum
     return figure(output, "i_in", name), figure(output, "i_sum", name)
 
 
-def hold(levels, nodes, c_aux):
+def hold(levels, seed, c_aux):
     """Bisection of the second held level against the first, with cmp as the judge."""
     level = levels["v_aux0"] + CALIBRATION_CHARGE / c_aux
-    body = harness(nodesets(nodes, "parameters_hold.inc") + f"""
-.param level={level:.10g} start={levels['v_aux0']:.10g} delta=0
-vfaux aux_out 0 pwl(0 {{start}} 5n {{start}} 15n {{level}} {HOLD_MOVE:.6g} {{level}} {HOLD_MOVE + 10e-9:.6g} {{level+delta}})
-vfs1 xchan.sample1 0 pwl(0 0 10n 0 11n {{vdd}} {HOLD_FIRST:.6g} {{vdd}} {HOLD_FIRST + EDGE:.6g} 0)
-vfs2 xchan.sample2 0 pwl(0 0 10n 0 11n {{vdd}} {HOLD_SECOND:.6g} {{vdd}} {HOLD_SECOND + EDGE:.6g} 0)
+    moves = pwl([(0.0, level), (HOLD_MOVE, level)])
+    body = harness(seed + f"""
+vfaux aux_out 0 pwl({moves} {HOLD_MOVE + 10e-9:.6g} {level:.10g})
+vfs1 xchan.sample1 0 pwl(0 {{vdd}} {HOLD_FIRST:.6g} {{vdd}} {HOLD_FIRST + EDGE:.6g} 0)
+vfs2 xchan.sample2 0 pwl(0 {{vdd}} {HOLD_SECOND:.6g} {{vdd}} {HOLD_SECOND + EDGE:.6g} 0)
 vfcmp xchan.compare 0 pwl(0 0 {HOLD_FIRE:.6g} 0 {HOLD_FIRE + EDGE:.6g} {{vdd}})
 .csparam half={{vdd/2}}
 .option method=gear
@@ -293,8 +300,8 @@ set high = {SEARCH_SPAN:g}
 repeat {SEARCH_STEPS}
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  alterparam delta = $middle
-  reset
+  let second = {level:.10g} + middle
+  alter @vfaux[pwl] = [ {moves} {HOLD_MOVE + 10e-9:.6g} $&second ]
   tran 1n {HOLD_READ + 2e-9:.6g} 0 5n
   meas tran cmp_level find v(xchan.cmp) at={HOLD_READ:.6g}
   meas tran supply find v(avdd) at={HOLD_READ:.6g}
@@ -318,10 +325,10 @@ end
     return flip_point(decisions)
 
 
-def droop(levels, nodes, c_aux):
+def droop(levels, seed, c_aux):
     """Held capacitor 1 in hold at the calibration's level: its leakage, then its capacitance."""
     level = levels["v_aux0"] + CALIBRATION_CHARGE / c_aux
-    body = harness(nodesets(nodes, "parameters_droop.inc") + f"""
+    body = harness(seed + f"""
 vfheld xchan.xhold.held1 0 pwl(0 {level:.10g} 20n {level:.10g} 30n {level + HELD_STEP:.10g})
 vfs1 xchan.sample1 0 0
 .option method=gear
@@ -342,18 +349,18 @@ print charge
     return c_hold, figure(output, "leak", name) / c_hold
 
 
-def measure_parameters(workers=2):
-    """The model's parameters from runs of the whole channel at this corner and sample."""
+def measure_parameters(resting=None, workers=2):
+    """The model's parameters from runs of the whole channel at this corner and sample. Every run
+    after the one at rest starts from its node voltages."""
+    resting = resting or rest()
+    levels, _, seed = resting
+    values = dict(levels)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        resting = pool.submit(rest)
-        chained = pool.submit(chain)
-        levels, nodes = resting.result()
-        walked = pool.submit(walk, levels, nodes)
-        values = dict(levels)
+        chained = pool.submit(chain, seed)
+        walked = pool.submit(walk, resting)
         values.update(chained.result())
-        # the hold and droop runs start from rest, so the rest run's nodes seed their operating points
-        held = pool.submit(hold, levels, nodes, values["c_aux"])
-        drooped = pool.submit(droop, levels, nodes, values["c_aux"])
+        held = pool.submit(hold, levels, seed, values["c_aux"])
+        drooped = pool.submit(droop, levels, seed, values["c_aux"])
         snapshots = walked.result()
         currents = {state.name: pool.submit(sink_state, levels, state, snapshots[state.name])
                     for state in states()}

@@ -7,12 +7,13 @@ from dataclasses import dataclass
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.rejection import (best_code, leak_pct, next_code, null_code, rejection_pct,  # noqa: E402
+from measure.rejection import (best_code, closest_null, leak_pct, next_code, null_code, rejection_pct,  # noqa: E402
                                slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
-from parameters import measure_parameters, write_parameters  # noqa: E402
+from model import Model, q0_terms  # noqa: E402
+from parameters import measure_parameters, rest, write_parameters  # noqa: E402
 
 EVENT = 10e-12
 TARGET_Q0 = 1.0e-12
@@ -20,10 +21,12 @@ UNTRIMMED = 8
 TRIM_STEP = 0.01
 C_F_UNITS = 4
 C_F_UNIT = "w=12.9u l=12.9u"
-BASELINE_START = 0.3e-6
+BASELINE_START = 0.05e-6
+RECENT_AGE = 0.1e-6
+OLD_AGE = 1.0e-6
 QUIET_LEAD = 10e-9
 DIP_LEAD = 2e-9
-HOLD_TIME = 2.5e-6
+STROBE_LIMIT = 2.5e-6
 SEARCH = ["benches/model/pulser.sv", "rtl/cal_search.sv", "benches/logic/search_tb.sv"]
 
 
@@ -38,9 +41,9 @@ class FlatTop:
 class Channel:
     """Whole-channel runs of one corner and sample, two at a time, each run once."""
 
-    def __init__(self, strip, event_time):
+    def __init__(self, strip, seed=""):
         self.strip = strip
-        self.event_time = event_time
+        self.seed = seed
         self.pool = ThreadPoolExecutor(max_workers=2)
         self.futures = {}
 
@@ -56,30 +59,39 @@ class Channel:
             self.futures[name] = self.pool.submit(function, name, *args)
         return self.futures[name]
 
+    # every run starts from rest, so an event alone comes as early as a baseline's event
     def event(self, code, charge=EVENT):
         name = f"event_c{code}" if charge == EVENT else f"event_{charge * 1e12:.0f}pc_c{code}"
-        return self.submit(name, self.flat_top, code, charge, 0.0, BASELINE_START)
+        return self.submit(name, self.flat_top, code, charge, 0.0, RECENT_AGE)
 
-    def baseline(self, label, code, q0, baseline_time, sized):
-        return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, baseline_time, sized)
+    def baseline(self, label, code, q0, age, sized):
+        return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, age, sized)
 
-    def sizing(self, label, baseline_time):
-        return self.submit(f"{label}_sizing", self.baseline_charge, baseline_time)
+    def sizing(self, label, age):
+        return self.submit(f"{label}_sizing", self.baseline_charge, age)
 
-    def deck(self, code, q1, q0, baseline_time, stop):
+    def deck(self, code, q1, q0, age):
+        baseline_time = BASELINE_START
+        event_time = BASELINE_START + age
         quiet = baseline_time - QUIET_LEAD
-        dip = self.event_time - DIP_LEAD
+        dip = event_time - DIP_LEAD
+        if q1 > 0:
+            # the run ends at the read strobe, or fails at the limit without one
+            stop = f"stop when v(xchan.strobe) > trip\ntran 2n {event_time + STROBE_LIMIT:.6g}"
+        else:
+            stop = f"tran 2n {event_time:.6g}"
         return f"""
 .include {ROOT}/benches/harness.inc
 .param code={code} q1={q1:.6g} q0={q0:.6g} cstrip={self.strip:.6g}
-.param tev={self.event_time:.6g} tbl={baseline_time:.6g}
-vcref cref 0 pwl(0 0 10n 1)
+.param tev={event_time:.6g} tbl={baseline_time:.6g}
+{self.seed}vcref cref 0 pwl(0 0 10n 1)
 xcref cref 0 cap_cmim {C_F_UNIT}
+vtrip trip 0 {{0.75*vdd}}
 .csparam half={{vdd/2}}
 .option method=gear
 .control
-save v(aux_out) v(csp_out) v(xchan.strobe) v(xchan.rst) i(vcref)
-tran 2n {stop:.6g}
+save v(aux_out) v(csp_out) v(xchan.strobe) v(xchan.rst) i(vcref) v(trip)
+{stop}
 meas tran cunit integ i(vcref) from=0 to=20n
 meas tran vrest find v(csp_out) at={quiet:.6g}
 meas tran vdip find v(csp_out) at={dip:.6g}
@@ -103,9 +115,9 @@ end
 .endc
 """
 
-    def flat_top(self, name, code, q1, q0, baseline_time, sized=True):
-        output = run(name, self.deck(code, q1, q0, baseline_time, self.event_time + HOLD_TIME))
-        if figure(output, "treset", name) < self.event_time - 5e-9:
+    def flat_top(self, name, code, q1, q0, age, sized=True):
+        output = run(name, self.deck(code, q1, q0, age))
+        if figure(output, "treset", name) < BASELINE_START + age - 5e-9:
             raise MeasureError(f"run {name}: a reset started before the event")
         measured = figure(output, "q0_measured", name)
         if q0 > 0 and measured <= 0:
@@ -115,9 +127,9 @@ end
         return FlatTop(figure(output, "height", name), figure(output, "level", name),
                        figure(output, "residue", name), measured)
 
-    def baseline_charge(self, name, baseline_time):
+    def baseline_charge(self, name, age):
         # the csp is linear at a baseline's size, so one run scales the injected charge
-        output = run(name, self.deck(UNTRIMMED, 0, TARGET_Q0, baseline_time, self.event_time))
+        output = run(name, self.deck(UNTRIMMED, 0, TARGET_Q0, age))
         measured = figure(output, "q0_measured", name)
         if measured <= 0:
             raise MeasureError(f"run {name}: the baseline did not move csp_out")
@@ -127,13 +139,13 @@ end
 class Search:
     """Flat-top differences D(code) for one baseline age."""
 
-    def __init__(self, channel, label, baseline_time, sized=True):
+    def __init__(self, channel, label, age, sized=True):
         self.channel = channel
         self.label = label
-        self.baseline_time = baseline_time
+        self.age = age
         self.sized = sized
         if sized:
-            self.q0 = channel.sizing(label, baseline_time)
+            self.q0 = channel.sizing(label, age)
         else:
             self.q0 = Future()
             self.q0.set_result(TARGET_Q0)
@@ -145,8 +157,7 @@ class Search:
         for code in codes:
             if code not in self.differences and code not in pending:
                 pending[code] = (self.channel.event(code),
-                                 self.channel.baseline(self.label, code, self.q0.result(), self.baseline_time,
-                                                       self.sized))
+                                 self.channel.baseline(self.label, code, self.q0.result(), self.age, self.sized))
         for code, (event, baseline) in pending.items():
             self.baselines[code] = baseline.result()
             self.differences[code] = self.baselines[code].height - event.result().height
@@ -160,11 +171,7 @@ class Search:
         return next_code(code, self.differences[code], self.step(code))
 
     def null(self):
-        closest = sorted(self.differences, key=lambda code: abs(self.differences[code]))[:2]
-        if len(closest) < 2:
-            raise MeasureError(f"{self.label}: the null needs two codes")
-        first, second = closest
-        return null_code(first, self.differences[first], second, self.differences[second])
+        return closest_null(self.differences)
 
     def trim(self):
         # secant from the untrimmed code and the code that the trim step predicts, then its nearest code
@@ -189,10 +196,8 @@ class Search:
                 for code in sorted(self.differences)}
 
 
-def model_code(folder, values):
+def model_code(folder, parameters):
     """Code that the calibration search finds on the model with this run's parameters."""
-    parameters = os.path.join(folder, "model_parameters.txt")
-    write_parameters(values, parameters)
     image = compile_bench(os.path.join(folder, "search_tb.vvp"), SEARCH, "search_tb")
     output = simulate(image, f"parameters={parameters}", "mode=search",
                       log=os.path.join(folder, "search_tb.log"))
@@ -203,13 +208,21 @@ def strip_10p():
     # a mismatch sample runs only the trimmed code, a corner code 8 beside it
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     folder = environment("SIGNOFF_DIR")
-    code = model_code(folder, measure_parameters())
+    parameters = os.path.join(folder, "model_parameters.txt")
+    resting = rest()
+    write_parameters(measure_parameters(resting), parameters)
+    code = model_code(folder, parameters)
 
-    channel = Channel(10e-12, BASELINE_START + 0.1e-6)
+    # the model's own null, in Icarus while the channel runs
+    background = ThreadPoolExecutor(max_workers=1)
+    model_terms = background.submit(lambda: q0_terms(Model(folder, parameters)))
+
+    channel = Channel(10e-12, resting.seed)
     try:
-        search = Search(channel, "baseline", BASELINE_START)
+        search = Search(channel, "baseline", RECENT_AGE)
         plus = channel.event(code, EVENT + 1e-12)
         search.measure(code) if sample else search.measure(code, UNTRIMMED)
+        model_null = closest_null(model_terms.result())
         event = channel.event(code).result()
         slope = slope_per_pc(event.height, plus.result().height)
         trimmed = search.baselines[code]
@@ -222,8 +235,10 @@ def strip_10p():
         leaks = search.leaks(slope)
     finally:
         channel.close()
+        background.shutdown(cancel_futures=True)
 
     report("code", code)
+    report("model_null_code", model_null)
     report("channel_code", trim_code(null))
     report("channel_null_code", null)
     report("q0_pc", trimmed.q0 * 1e12)
@@ -248,11 +263,10 @@ def strip_40p():
     # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code. The old one is
     # injected at 1.0 pC and Q0 is what is left of it at the event, because a charge sized to leave
     # 1.0 pC after R_F's decay (about 2.3 pC at ff_hot) would start a reset of its own.
-    event_time = BASELINE_START + 1.0e-6
-    channel = Channel(40e-12, event_time)
+    channel = Channel(40e-12, rest().seed)
     try:
-        old = Search(channel, "baseline", BASELINE_START, sized=False)
-        recent = Search(channel, "recent", event_time - 0.1e-6)
+        old = Search(channel, "baseline", OLD_AGE, sized=False)
+        recent = Search(channel, "recent", RECENT_AGE)
         code = old.trim()
         plus = channel.event(code, EVENT + 1e-12)
         recent.measure(code)

@@ -52,6 +52,17 @@ def null_code(code_a, difference_a, code_b, difference_b):
     return code_a - difference_a / step
 
 
+def closest_null(terms):
+    """Fractional null of {code: signed term} through the two codes of smallest magnitude, the lower
+    code first on a tie."""
+    checked = {_code(code): finite_number(value, f"term at code {code}") for code, value in terms.items()}
+    closest = sorted(checked, key=lambda code: (abs(checked[code]), code))[:2]
+    if len(closest) < 2:
+        raise MeasureError("a null needs terms at two codes")
+    first, second = closest
+    return null_code(first, checked[first], second, checked[second])
+
+
 def trim_code(null):
     """Nearest code to a fractional null, held to the trim range."""
     null = finite_number(null, "null code")

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure.rejection import (agreement_pct, best_code, leak_pct, next_code, null_code, rejection_pct,
-                               slope_per_pc, step_null, trim_code)
+from measure.rejection import (agreement_pct, best_code, closest_null, leak_pct, next_code, null_code,
+                               rejection_pct, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError
 
 
@@ -175,3 +175,28 @@ def test_agreement_of_model_and_transistors():
 def test_agreement_garbled_fails(args):
     with pytest.raises(MeasureError):
         agreement_pct(*args)
+
+
+# null through the two smallest terms
+def test_null_through_the_two_smallest_terms():
+    terms = {code: difference(code, null=7.3) for code in (5, 7, 8, 11)}
+    assert closest_null(terms) == pytest.approx(7.3)
+
+
+def test_closest_null_in_either_order():
+    terms = {6: -1.9, 9: 3.6, 7: -0.8, 8: 1.2}
+    assert closest_null(terms) == pytest.approx(7.4)
+    assert closest_null(dict(reversed(list(terms.items())))) == pytest.approx(7.4)
+
+
+def test_far_codes_do_not_pull_the_null():
+    # the line through codes 7 and 8 crosses at 7.4; codes 0 and 15 lie off it
+    terms = {0: -50.0, 7: -0.8, 8: 1.2, 15: 90.0}
+    assert closest_null(terms) == pytest.approx(7.4)
+
+
+@pytest.mark.parametrize("terms", [{}, {8: 0.5}, {7: -0.8, 8: math.nan}, {7: -0.8, 8: "0.5 mV"}, {7: -0.8, 16: 1.2},
+                                   {7: 0.5, 8: 0.5}])
+def test_closest_null_garbled_fails(terms):
+    with pytest.raises(MeasureError):
+        closest_null(terms)

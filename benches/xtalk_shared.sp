@@ -1,0 +1,39 @@
+* xtalk_shared: flat-top of a neighbour struck at the instant of 20 pC on the middle strip
+.include $ROOT/netlist/channel.spice
+.include $ROOT/benches/array.inc
+* the idle operating point holds to nanovolts, so the events start at 50 ns
+.param tev=50n q_left=10p
+.csparam half={vdd/2}
+.csparam tbase={tev-2n}
+
+.option method=gear
+.control
+* 10 pC on the left strip alone
+* the stop needs its node saved, and a 10 ns largest step stalls at ss_cold
+save v(aux_out_left) v(xleft.strobe)
+stop when v(xleft.strobe) > $&half
+tran 2n 4u
+delete all
+meas tran alone_base find v(aux_out_left) at=$&tbase
+meas tran alone_strobe when v(xleft.strobe)=$&half rise=1
+meas tran alone_top find v(aux_out_left) at=alone_strobe
+let ft_alone_v = alone_top - alone_base
+echo "ft_alone_v = $&ft_alone_v"
+set ft_alone = "$&ft_alone_v"
+
+* the same with 20 pC on the middle strip
+alterparam q_mid = 20p
+reset
+save v(aux_out_left) v(xleft.strobe)
+stop when v(xleft.strobe) > $&half
+tran 2n 4u
+delete all
+meas tran shared_base find v(aux_out_left) at=$&tbase
+meas tran shared_strobe when v(xleft.strobe)=$&half rise=1
+meas tran shared_top find v(aux_out_left) at=shared_strobe
+let ft_shared_v = shared_top - shared_base
+let shared_pct = 100*abs(ft_shared_v - $ft_alone)/$ft_alone
+echo "ft_shared_v = $&ft_shared_v"
+echo "shared_pct = $&shared_pct"
+.endc
+.end

@@ -5,12 +5,12 @@
 
 xbias avdd avss ibias ib_csp ib_sch ib_lpf ib_int ib_core ib_hold ib_ctrl bias
 
-xcsp avdd avss ib_csp in in csp_out fb_on csp
+xcsp avdd avss ib_csp in in csp_out fb_on vcl rst slow aux_rst csp
 xcal cal_in in calinj
 xcore avss in csp_out lpf_end sum y1 vbn cg cgm cg0 cg1 cg2 cg3 core
 xsinkbias avdd avss ib_core in sink_en slow t0 t1 t2 t3 y1 vbn cg cgm cg0 cg1 cg2 cg3 sink_bias
 
-xschmitt avdd avss ib_sch csp_out rst slow schmitt
+xschmitt avdd avss ib_sch csp_out rst slow vcl schmitt
 xlpf avdd avss ib_lpf csp_out lpf_end arm lpf
 
 xint avdd avss ib_int sum sum aux_out aux_rst integrator

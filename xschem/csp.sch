@@ -11,6 +11,10 @@ C {ipin.sym} 280 140 0 0 {name=p3 lab=amp_in}
 C {iopin.sym} 280 1000 0 1 {name=p4 lab=in}
 C {opin.sym} 1940 310 0 0 {name=p5 lab=csp_out}
 C {ipin.sym} 280 1500 0 0 {name=p6 lab=fb_on}
+C {ipin.sym} 2900 -200 0 0 {name=p7 lab=vcl}
+C {ipin.sym} 2900 -160 0 0 {name=p8 lab=rst}
+C {ipin.sym} 2900 -120 0 0 {name=p9 lab=slow}
+C {ipin.sym} 2900 -80 0 0 {name=p10 lab=aux_rst}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M1 l=1u w=640u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=M2 l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=M3 l=3u w=700u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -360,67 +364,339 @@ C {lab_pin.sym} 1380 3120 0 0 {name=l56 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1760 3240 2 0 {name=l57 sig_type=std_logic lab=vbncf}
 C {lab_pin.sym} 1420 3180 0 0 {name=l58 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1540 3180 2 0 {name=l59 sig_type=std_logic lab=avss}
-T {input, 600 uA, gm 4.3 mS} 560 90 0 0 0.25 0.25 {}
-T {input cascode, keeps m1
-gate-drain low when in rises} 560 250 0 0 0.25 0.25 {}
-T {load source 100 uA,
-ten units} 1040 90 0 0 0.25 0.25 {}
-T {load cascode,
-wide for headroom} 1040 250 0 0 0.25 0.25 {}
-T {fold cascode 100 uA} 560 420 0 0 0.25 0.25 {}
+N 2900 0 4300 0 {}
+C {lab_pin.sym} 2900 0 0 0 {name=l901 sig_type=std_logic lab=avdd}
+N 2900 720 4300 720 {}
+C {lab_pin.sym} 2900 720 0 0 {name=l903 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 140 0 0 {name=MX l=2u w=60u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3020 0 3020 110 {}
+N 3020 110 3020 140 {}
+C {lab_pin.sym} 2980 140 0 0 {name=l907 sig_type=std_logic lab=gx}
+N 3020 170 3020 240 {}
+N 3020 240 3020 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 300 0 0 {name=MC l=0.5u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 300 0 0 {name=l911 sig_type=std_logic lab=vcl}
+C {lab_pin.sym} 3020 330 2 0 {name=l912 sig_type=std_logic lab=fco}
+N 3020 300 3080 300 {}
+C {lab_pin.sym} 3080 300 2 0 {name=l914 sig_type=std_logic lab=avss}
+C {lab_wire.sym} 3020 210 0 0 {name=l880 sig_type=std_logic lab=x}
+C {sg13g2_pr/rhigh.sym} 2780 140 0 0 {name=RGX w=0.5e-6 l=500e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2780 110 2 0 {name=l917 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2780 170 2 0 {name=l918 sig_type=std_logic lab=gx}
+C {sg13g2_pr/cap_cmim.sym} 2780 320 0 0 {name=CGX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2780 290 2 0 {name=l920 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 2780 350 2 0 {name=l921 sig_type=std_logic lab=avdd}
+N 3020 240 3420 240 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 300 0 0 {name=MKN l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3420 240 3420 270 {}
+C {lab_pin.sym} 3380 300 0 0 {name=l925 sig_type=std_logic lab=en}
+N 3420 300 3460 300 {}
+C {lab_pin.sym} 3460 300 2 0 {name=l927 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 300 0 0 {name=MKP l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3420 240 3620 240 {}
+N 3620 240 3620 270 {}
+C {lab_pin.sym} 3580 300 0 0 {name=l931 sig_type=std_logic lab=enb}
+N 3620 300 3660 300 {}
+C {lab_pin.sym} 3660 300 2 0 {name=l933 sig_type=std_logic lab=avdd}
+N 3420 330 3420 400 {}
+N 3620 330 3620 400 {}
+N 3420 400 3620 400 {}
+N 3620 400 3820 400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 300 0 0 {name=MKD l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3820 330 3820 400 {}
+N 3820 270 3820 250 {}
+N 3820 250 3880 250 {}
+N 3880 250 3880 400 {}
+N 3820 400 3880 400 {}
+C {lab_pin.sym} 3780 300 0 0 {name=l944 sig_type=std_logic lab=en}
+N 3820 300 3860 300 {}
+C {lab_pin.sym} 3860 300 2 0 {name=l881 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 300 0 0 {name=MKE l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3880 400 4020 400 {}
+N 4020 330 4020 400 {}
+N 4020 270 4020 250 {}
+N 4020 250 4080 250 {}
+N 4080 250 4080 400 {}
+N 4020 400 4080 400 {}
+C {lab_pin.sym} 3980 300 0 0 {name=l954 sig_type=std_logic lab=enb}
+N 4020 300 4060 300 {}
+C {lab_pin.sym} 4060 300 2 0 {name=l882 sig_type=std_logic lab=avss}
+C {lab_wire.sym} 3720 400 0 0 {name=l883 sig_type=std_logic lab=fs}
+C {sg13g2_pr/cap_cmim.sym} 3520 560 0 0 {name=CS model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3520 530 2 0 {name=l959 sig_type=std_logic lab=in}
+N 3520 590 3520 640 {}
+C {lab_pin.sym} 3520 640 2 0 {name=l961 sig_type=std_logic lab=fs}
+C {sg13g2_pr/cap_cpara.sym} 3200 440 0 0 {name=CP4 model=cparasitic C=30f spiceprefix=X}
+N 3200 240 3200 410 {}
+N 3200 470 3200 720 {}
+C {sg13g2_pr/cap_cpara.sym} 3960 560 0 0 {name=CP5 model=cparasitic C=80f spiceprefix=X}
+N 3880 400 3960 400 {}
+N 3960 400 3960 530 {}
+N 3960 590 3960 720 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1000 0 0 {name=L1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 1000 0 0 {name=l970 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3020 970 2 0 {name=l971 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3020 1030 2 0 {name=l972 sig_type=std_logic lab=rstb}
+N 3020 1000 3060 1000 {}
+C {lab_pin.sym} 3060 1000 2 0 {name=l974 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1160 0 0 {name=L1N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1160 0 0 {name=l976 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3020 1130 2 0 {name=l977 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3020 1190 2 0 {name=l978 sig_type=std_logic lab=avss}
+N 3020 1160 3060 1160 {}
+C {lab_pin.sym} 3060 1160 2 0 {name=l980 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=L2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 1000 0 0 {name=l982 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 3220 970 2 0 {name=l983 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3220 1030 2 0 {name=l984 sig_type=std_logic lab=slowb}
+N 3220 1000 3260 1000 {}
+C {lab_pin.sym} 3260 1000 2 0 {name=l986 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1160 0 0 {name=L2N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 1160 0 0 {name=l988 sig_type=std_logic lab=slow}
+C {lab_pin.sym} 3220 1130 2 0 {name=l989 sig_type=std_logic lab=slowb}
+C {lab_pin.sym} 3220 1190 2 0 {name=l990 sig_type=std_logic lab=avss}
+N 3220 1160 3260 1160 {}
+C {lab_pin.sym} 3260 1160 2 0 {name=l992 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1000 0 0 {name=L3P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1000 0 0 {name=l994 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3420 970 2 0 {name=l995 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3420 1030 2 0 {name=l996 sig_type=std_logic lab=l3_s}
+N 3420 1000 3460 1000 {}
+C {lab_pin.sym} 3460 1000 2 0 {name=l998 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1120 0 0 {name=L3Q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1120 0 0 {name=l1000 sig_type=std_logic lab=slowb}
+C {lab_pin.sym} 3420 1090 2 0 {name=l1001 sig_type=std_logic lab=l3_s}
+C {lab_pin.sym} 3420 1150 2 0 {name=l1002 sig_type=std_logic lab=setd}
+N 3420 1120 3460 1120 {}
+C {lab_pin.sym} 3460 1120 2 0 {name=l1004 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1260 0 0 {name=L3N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1260 0 0 {name=l1006 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3420 1230 2 0 {name=l1007 sig_type=std_logic lab=setd}
+C {lab_pin.sym} 3420 1290 2 0 {name=l1008 sig_type=std_logic lab=avss}
+N 3420 1260 3460 1260 {}
+C {lab_pin.sym} 3460 1260 2 0 {name=l1010 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1400 0 0 {name=L3M l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1400 0 0 {name=l1012 sig_type=std_logic lab=slowb}
+C {lab_pin.sym} 3420 1370 2 0 {name=l1013 sig_type=std_logic lab=setd}
+C {lab_pin.sym} 3420 1430 2 0 {name=l1014 sig_type=std_logic lab=avss}
+N 3420 1400 3460 1400 {}
+C {lab_pin.sym} 3460 1400 2 0 {name=l1016 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=L4P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 1000 0 0 {name=l1018 sig_type=std_logic lab=aux_rst}
+C {lab_pin.sym} 3620 970 2 0 {name=l1019 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3620 1030 2 0 {name=l1020 sig_type=std_logic lab=l4_s}
+N 3620 1000 3660 1000 {}
+C {lab_pin.sym} 3660 1000 2 0 {name=l1022 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1120 0 0 {name=L4Q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 1120 0 0 {name=l1024 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 3620 1090 2 0 {name=l1025 sig_type=std_logic lab=l4_s}
+C {lab_pin.sym} 3620 1150 2 0 {name=l1026 sig_type=std_logic lab=done}
+N 3620 1120 3660 1120 {}
+C {lab_pin.sym} 3660 1120 2 0 {name=l1028 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1260 0 0 {name=L4N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 1260 0 0 {name=l1030 sig_type=std_logic lab=aux_rst}
+C {lab_pin.sym} 3620 1230 2 0 {name=l1031 sig_type=std_logic lab=done}
+C {lab_pin.sym} 3620 1290 2 0 {name=l1032 sig_type=std_logic lab=avss}
+N 3620 1260 3660 1260 {}
+C {lab_pin.sym} 3660 1260 2 0 {name=l1034 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1400 0 0 {name=L4M l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 1400 0 0 {name=l1036 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 3620 1370 2 0 {name=l1037 sig_type=std_logic lab=done}
+C {lab_pin.sym} 3620 1430 2 0 {name=l1038 sig_type=std_logic lab=avss}
+N 3620 1400 3660 1400 {}
+C {lab_pin.sym} 3660 1400 2 0 {name=l1040 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1000 0 0 {name=L5P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 1000 0 0 {name=l1042 sig_type=std_logic lab=setd}
+C {lab_pin.sym} 3820 970 2 0 {name=l1043 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3820 1030 2 0 {name=l1044 sig_type=std_logic lab=l5_s}
+N 3820 1000 3860 1000 {}
+C {lab_pin.sym} 3860 1000 2 0 {name=l1046 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1120 0 0 {name=L5Q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 1120 0 0 {name=l1048 sig_type=std_logic lab=done}
+C {lab_pin.sym} 3820 1090 2 0 {name=l1049 sig_type=std_logic lab=l5_s}
+C {lab_pin.sym} 3820 1150 2 0 {name=l1050 sig_type=std_logic lab=doneb}
+N 3820 1120 3860 1120 {}
+C {lab_pin.sym} 3860 1120 2 0 {name=l1052 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 1260 0 0 {name=L5N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 1260 0 0 {name=l1054 sig_type=std_logic lab=setd}
+C {lab_pin.sym} 3820 1230 2 0 {name=l1055 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 3820 1290 2 0 {name=l1056 sig_type=std_logic lab=avss}
+N 3820 1260 3860 1260 {}
+C {lab_pin.sym} 3860 1260 2 0 {name=l1058 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 1400 0 0 {name=L5M l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 1400 0 0 {name=l1060 sig_type=std_logic lab=done}
+C {lab_pin.sym} 3820 1370 2 0 {name=l1061 sig_type=std_logic lab=doneb}
+C {lab_pin.sym} 3820 1430 2 0 {name=l1062 sig_type=std_logic lab=avss}
+N 3820 1400 3860 1400 {}
+C {lab_pin.sym} 3860 1400 2 0 {name=l1064 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1000 0 0 {name=L6P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 1000 0 0 {name=l1066 sig_type=std_logic lab=aux_rst}
+C {lab_pin.sym} 4020 970 2 0 {name=l1067 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4020 1030 2 0 {name=l1068 sig_type=std_logic lab=l6_s}
+N 4020 1000 4060 1000 {}
+C {lab_pin.sym} 4060 1000 2 0 {name=l1070 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1120 0 0 {name=L6Q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 1120 0 0 {name=l1072 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4020 1090 2 0 {name=l1073 sig_type=std_logic lab=l6_s}
+C {lab_pin.sym} 4020 1150 2 0 {name=l1074 sig_type=std_logic lab=encore}
+N 4020 1120 4060 1120 {}
+C {lab_pin.sym} 4060 1120 2 0 {name=l1076 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1260 0 0 {name=L6N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 1260 0 0 {name=l1078 sig_type=std_logic lab=aux_rst}
+C {lab_pin.sym} 4020 1230 2 0 {name=l1079 sig_type=std_logic lab=encore}
+C {lab_pin.sym} 4020 1290 2 0 {name=l1080 sig_type=std_logic lab=avss}
+N 4020 1260 4060 1260 {}
+C {lab_pin.sym} 4060 1260 2 0 {name=l1082 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1400 0 0 {name=L6M l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 1400 0 0 {name=l1084 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4020 1370 2 0 {name=l1085 sig_type=std_logic lab=encore}
+C {lab_pin.sym} 4020 1430 2 0 {name=l1086 sig_type=std_logic lab=avss}
+N 4020 1400 4060 1400 {}
+C {lab_pin.sym} 4060 1400 2 0 {name=l1088 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1000 0 0 {name=L7P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 1000 0 0 {name=l1090 sig_type=std_logic lab=encore}
+C {lab_pin.sym} 4220 970 2 0 {name=l1091 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4220 1030 2 0 {name=l1092 sig_type=std_logic lab=l7_s}
+N 4220 1000 4260 1000 {}
+C {lab_pin.sym} 4260 1000 2 0 {name=l1094 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1120 0 0 {name=L7Q l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 1120 0 0 {name=l1096 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4220 1090 2 0 {name=l1097 sig_type=std_logic lab=l7_s}
+C {lab_pin.sym} 4220 1150 2 0 {name=l1098 sig_type=std_logic lab=enb}
+N 4220 1120 4260 1120 {}
+C {lab_pin.sym} 4260 1120 2 0 {name=l1100 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1260 0 0 {name=L7N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 1260 0 0 {name=l1102 sig_type=std_logic lab=encore}
+C {lab_pin.sym} 4220 1230 2 0 {name=l1103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4220 1290 2 0 {name=l1104 sig_type=std_logic lab=avss}
+N 4220 1260 4260 1260 {}
+C {lab_pin.sym} 4260 1260 2 0 {name=l1106 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1400 0 0 {name=L7M l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 1400 0 0 {name=l1108 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4220 1370 2 0 {name=l1109 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4220 1430 2 0 {name=l1110 sig_type=std_logic lab=avss}
+N 4220 1400 4260 1400 {}
+C {lab_pin.sym} 4260 1400 2 0 {name=l1112 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1000 0 0 {name=L8P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 1000 0 0 {name=l1114 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4420 970 2 0 {name=l1115 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4420 1030 2 0 {name=l1116 sig_type=std_logic lab=en}
+N 4420 1000 4460 1000 {}
+C {lab_pin.sym} 4460 1000 2 0 {name=l1118 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 1160 0 0 {name=L8N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 1160 0 0 {name=l1120 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4420 1130 2 0 {name=l1121 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4420 1190 2 0 {name=l1122 sig_type=std_logic lab=avss}
+N 4420 1160 4460 1160 {}
+C {lab_pin.sym} 4460 1160 2 0 {name=l1124 sig_type=std_logic lab=avss}
+T {input 600 uA,
+gm 4.3 mS, vov 0.2 v} 480 80 0 0 0.2 0.2 {}
+T {input cascode, keeps the
+m1 gate-drain voltage low} 480 280 0 0 0.2 0.2 {}
 T {fold sink 700 uA,
-vov 0.26 v, 2100 um2} 560 580 0 0 0.25 0.25 {}
-T {dominant pole, 0.6 pF,
- fast enough for 40 pF} 1320 530 0 0 0.25 0.25 {}
-T {wire load} 1460 530 0 0 0.25 0.25 {}
+vov 0.26 v, 2100 um2
+for its 1/f noise} 960 600 0 0 0.2 0.2 {}
+T {fold cascode} 960 440 0 0 0.2 0.2 {}
+T {load cascode,
+wide for headroom} 960 260 0 0 0.2 0.2 {}
+T {load source 100 uA} 960 80 0 0 0.2 0.2 {}
+T {follower 150 uA, weak
+inversion, well on source} 1700 440 0 0 0.2 0.2 {}
 T {follower source, 0.23 v
-headroom at ss_cold} 1720 90 0 0 0.25 0.25 {}
-T {follower 150 uA,
-weak inversion,
-well on source} 1720 400 0 0 0.25 0.25 {}
-T {wire load} 1840 530 0 0 0.25 0.25 {}
-T {wire load} 400 1140 0 0 0.25 0.25 {}
+headroom at ss_cold} 1700 80 0 0 0.2 0.2 {}
+T {dominant pole 0.6 pF,
+fast enough for 40 pF} 1150 520 0 0 0.2 0.2 {}
+T {r_f 2.0 meg at tt} 1460 970 0 0 0.2 0.2 {}
 T {sw_f, isolated p-well,
-body on source} 480 1075 0 0 0.25 0.25 {}
+body on source} 980 1030 0 0 0.2 0.2 {}
 T {sw_f, isolated p-well,
-body on source} 1060 1075 0 0 0.25 0.25 {}
-T {middle node to vmid
-while open} 560 1170 0 0 0.25 0.25 {}
-T {r_f 2.0 meg at tt} 1460 975 0 0 0.25 0.25 {}
+body on source} 560 1030 0 0 0.2 0.2 {}
+T {holds the middle node
+at vmid while open} 860 1150 0 0 0.2 0.2 {}
+T {gate to avdd when closed} 900 1370 0 0 0.2 0.2 {}
+T {holds gsw near the rails
+while fb_off switches} 1280 1640 0 0 0.2 0.2 {}
+T {open gate to vmid, so no
+device sees over 3.6 v
+if in rises above avdd} 900 1600 0 0 0.2 0.2 {}
+T {fb_on inverter} 480 1370 0 0 0.2 0.2 {}
+T {absorbs the kick of
+fast fb_on edges} 620 1640 0 0 0.2 0.2 {}
+T {fb_on inverter} 480 1600 0 0 0.2 0.2 {}
+T {vmid divider, 250 k} 1860 1360 0 0 0.2 0.2 {}
+T {vmid divider, 250 k} 1860 1640 0 0 0.2 0.2 {}
+T {vmid decoupling} 1660 1650 0 0 0.2 0.2 {}
+T {bias diode 10 uA} 270 1840 0 0 0.2 0.2 {}
+T {fold sink reference 20 uA} 680 1840 0 0 0.2 0.2 {}
+T {fold sink diode,
+two m3 units} 470 2210 0 0 0.2 0.2 {}
+T {fold cascode
+reference 10 uA} 1920 1840 0 0 0.2 0.2 {}
+T {fold cascode diode} 1920 2060 0 0 0.2 0.2 {}
+T {fold node at 0.45 v} 1900 2230 0 0 0.2 0.2 {}
+T {cascode bias diode,
+avdd less 1.25 v} 1080 1840 0 0 0.2 0.2 {}
+T {drops the cascode bias
+below the diode} 1070 2020 0 0 0.2 0.2 {}
+T {cascode bias sink} 1080 2200 0 0 0.2 0.2 {}
+T {shorts rfn during start-up} 380 3220 0 0 0.2 0.2 {}
+T {fold sink gate filter, 16 meg:
+the mirror gains the reference
+noise by 35} 670 3160 0 0 0.2 0.2 {}
+T {20 pF plus the m3 gate} 660 3370 0 0 0.2 0.2 {}
+T {shorts rfp during start-up} 720 2780 0 0 0.2 0.2 {}
+T {load gate filter, 16 meg:
+the mirror gains the
+reference noise by 10} 380 2720 0 0 0.2 0.2 {}
+T {load gate filter cap} 440 2540 0 0 0.2 0.2 {}
 T {shorts r_f during start-up so
 that in charges in microseconds,
-isolated p-well} 1000 830 0 0 0.25 0.25 {}
-T {fb_on inverter} 560 1380 0 0 0.25 0.25 {}
-T {absorbs the kick of
-fast fb_on edges} 620 1640 0 0 0.25 0.25 {}
-T {gate to avdd when closed} 980 1380 0 0 0.25 0.25 {}
-T {open gate goes to vmid,
-not avss, so no device sees
-more than 3.6 v with in at 4.4 v} 1020 1560 0 0 0.25 0.25 {}
-T {holds gsw near the rails
-while fb_off switches} 1280 1440 0 0 0.25 0.25 {}
-T {vmid divider,
-250 k each} 1700 1380 0 0 0.25 0.25 {}
-T {vmid decoupling} 1580 1640 0 0 0.25 0.25 {}
-T {bias diode 10 uA} 200 1850 0 0 0.25 0.25 {}
-T {fold sink reference 20 uA} 740 1850 0 0 0.25 0.25 {}
-T {two fold sink units} 740 2220 0 0 0.25 0.25 {}
-T {cascode bias,
-avdd less 1.25 v} 1120 1850 0 0 0.25 0.25 {}
-T {fold cascode
-reference 10 uA} 1980 1850 0 0 0.25 0.25 {}
-T {fold cascode unit} 1980 2030 0 0 0.25 0.25 {}
-T {fold node
-at 0.45 v} 1740 2210 0 0 0.25 0.25 {}
-T {mirror gates are filtered far below the shaper band because the mirrors multiply the reference noise by 35 and 10} 200 2380 0 0 0.25 0.25 {}
-T {shorts the filter
-during start-up} 840 2780 0 0 0.25 0.25 {}
-T {shorts the filter
-during start-up} 1840 2780 0 0 0.25 0.25 {}
+isolated p-well} 1220 820 0 0 0.2 0.2 {}
 T {start-up timer,
-about 20 us} 2320 2780 0 0 0.25 0.25 {}
-T {shorts the filter
-during start-up} 340 3290 0 0 0.25 0.25 {}
-T {20 pF plus the m3 gate} 660 3380 0 0 0.25 0.25 {}
-T {shorts the filter
-during start-up} 1340 3290 0 0 0.25 0.25 {}
+about 20 us} 2320 2600 0 0 0.2 0.2 {}
+T {timer capacitor} 2320 2880 0 0 0.2 0.2 {}
+T {timer threshold,
+long gates} 1940 2620 0 0 0.2 0.2 {}
+T {timer threshold,
+long gates} 1940 2840 0 0 0.2 0.2 {}
+T {cascode gate filter, 6 meg} 1380 2720 0 0 0.2 0.2 {}
+T {cascode gate filter cap} 1410 2540 0 0 0.2 0.2 {}
+T {shorts rfc during start-up} 1720 2780 0 0 0.2 0.2 {}
+T {fold cascode gate filter, 6 meg} 1670 3160 0 0 0.2 0.2 {}
+T {fold cascode gate filter cap} 1660 3370 0 0 0.2 0.2 {}
+T {shorts rfb during start-up} 1380 3220 0 0 0.2 0.2 {}
+T {wire load} 280 1140 0 0 0.2 0.2 {}
+T {wire load} 1460 520 0 0 0.2 0.2 {}
+T {wire load} 1840 520 0 0 0.2 0.2 {}
+T {lift 30 uA: sources what sink 1
+drains while c_s gives back,
+in triode at avdd when idle} 3100 90 0 0 0.2 0.2 {}
+T {clamp: conducts by itself once
+fco falls to vcl less its vgs,
+csp_out 0.2 v under v_th1;
+100 um puts its source pole
+near 100 mhz} 3100 290 0 0 0.2 0.2 {}
+T {keeps the 2 v swing
+of x off ib} 2640 200 0 0 0.2 0.2 {}
+T {lift gate filter} 2640 380 0 0 0.2 0.2 {}
+T {far plate switch: closed from the
+arm to the slow phase of the reset,
+so both of its steps land in one
+reset; pmos for x near avdd} 3380 140 0 0 0.2 0.2 {}
+T {dummies: take back the
+switch's charge as it opens;
+most of it goes to c_s, so the
+pmos dummy is 0.8 of the switch} 3780 140 0 0 0.2 0.2 {}
+T {c_s 10.8 pF, top plate on in:
+19 pC over the 1.5 v that x
+falls from avdd at ss_cold} 3560 520 0 0 0.2 0.2 {}
+T {wire load} 3220 460 0 0 0.2 0.2 {}
+T {bottom plate and wire} 3980 580 0 0 0.2 0.2 {}
+T {inverters} 3000 880 0 0 0.2 0.2 {}
+T {slow phase of a reset} 3400 880 0 0 0.2 0.2 {}
+T {done: set in the slow phase,
+cleared when busy ends} 3600 880 0 0 0.2 0.2 {}
+T {closed while busy and not done,
+or while the start-up timer runs,
+which sets the far plate at power-up} 4000 880 0 0 0.2 0.2 {}
+T {en} 4400 880 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ schmitt thresholds, replica level and delay
 vdd avdd 0 {vdd}
 vddc avddc 0 {vdd}
 iib ib 0 10u
-xdut avdd 0 ib csp_out rst slow_out schmitt
+xdut avdd 0 ib csp_out rst slow_out vcl schmitt
 cslow slow_out 0 10f
 crst rst 0 10f
 
@@ -19,7 +19,8 @@ cload csp_out 0 1p
 * csp resting in a closed loop, for comparison with the replica
 iibc ibc 0 10u
 vfb fb_on 0 {vdd}
-xcsp avddc 0 ibc in in csp_rest fb_on csp
+vidle idle 0 0
+xcsp avddc 0 ibc in in csp_rest fb_on vcl idle avddc avddc csp
 xcf in csp_rest cap_cmim w=25.8e-6 l=25.8e-6 m=1
 rstrip in strip 20
 cstrip strip 0 10p

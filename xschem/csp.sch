@@ -673,7 +673,7 @@ drains while c_s gives back,
 in triode at avdd when idle} 3100 90 0 0 0.2 0.2 {}
 T {clamp: conducts by itself once
 fco falls to vcl less its vgs,
-csp_out 0.2 v under v_th1;
+csp_out 0.13 to 0.18 v under v_th1;
 100 um puts its source pole
 near 100 mhz} 3100 290 0 0 0.2 0.2 {}
 T {keeps the 2 v swing

@@ -86,11 +86,11 @@ C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RA w=2e-6 l=1.6e-6 model=rhigh body=av
 C {lab_pin.sym} 360 490 2 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 360 550 2 0 {name=l52 sig_type=std_logic lab=th2}
 T {v_th2 2 mv below v_rep, for the slow end} 410 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=898.6e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=957.7e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 490 2 0 {name=l53 sig_type=std_logic lab=th3}
-C {lab_pin.sym} 720 550 2 0 {name=l54 sig_type=std_logic lab=vcl}
-C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=651.5e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 490 2 0 {name=l55 sig_type=std_logic lab=th1}
+C {lab_pin.sym} 720 550 2 0 {name=l54 sig_type=std_logic lab=th1}
+C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=561.0e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 490 2 0 {name=l55 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 1080 550 2 0 {name=l56 sig_type=std_logic lab=vfl}
 T {v_th1 at 0.35 of the swing above the floor} 1130 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 520 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
@@ -302,11 +302,12 @@ C {lab_pin.sym} 380 2570 2 0 {name=l203 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 340 2600 0 0 {name=l204 sig_type=std_logic lab=slow_b}
 C {lab_pin.sym} 380 2630 2 0 {name=l205 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 380 2600 2 0 {name=l206 sig_type=std_logic lab=avss}
-C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RB2 w=2e-6 l=59.1e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2490 2 0 {name=l200 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 0 2550 2 0 {name=l201 sig_type=std_logic lab=th1}
-T {clamp tap at 0.38 of the swing,
-its gate 0.2 v above the clamp} -40 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RC2 w=2e-6 l=90.5e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2490 2 0 {name=l200 sig_type=std_logic lab=th1}
+C {lab_pin.sym} 0 2550 2 0 {name=l201 sig_type=std_logic lab=vcl}
+T {clamp gate at 0.30 of the swing, so
+that the clamp holds csp_out 0.13 to
+0.18 v under v_th1 at every corner} -40 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=C4 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2490 2 0 {name=l202 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 360 2550 2 0 {name=l203 sig_type=std_logic lab=avss}

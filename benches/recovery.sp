@@ -10,6 +10,14 @@ ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
 save v(csp_out) v(event) v(xchan.rst) v(xchan.strobe) v(aux_out) v(busy)
 save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
 tran 2n 5.9u
+
+* input held by c_s from 100 ns after the event's start to the reset's end
+meas tran in_rest find v(in) at=0.398u
+meas tran reset_end when v(xchan.rst)=half fall=1
+meas tran in_high max v(in) from=0.5u to=reset_end
+meas tran in_low min v(in) from=0.5u to=reset_end
+let in_hold_mv = 1e3*max(in_high - in_rest, in_rest - in_low)
+echo "in_hold_mv = $&in_hold_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)

@@ -52,13 +52,23 @@ def enc():
     return figures
 
 
-def settling():
-    wave = read_table(data("recovery.txt"))
+def return_time(name, marker):
+    """Microseconds from the marker's rise to csp_out's last instant outside 10 mV of its level
+    2 ns before it."""
+    wave = read_table(data(name))
     times = column(wave, "time")
     csp = column(wave, "v(csp_out)")
-    start = first_above(times, column(wave, "v(event)"), 0.5)
+    start = first_above(times, column(wave, marker), 0.5)
     level = value_before(times, csp, start - 2e-9)
-    return {"return_us": 1e6 * last_outside(times, csp, level, 0.01, start)}
+    return 1e6 * last_outside(times, csp, level, 0.01, start)
+
+
+def settling():
+    return {"return_us": return_time("recovery.txt", "v(event)")}
+
+
+def rate():
+    return {"return_rate_us": return_time("rate.txt", "v(second)")}
 
 
 def recovery():
@@ -86,7 +96,7 @@ def startup():
 
 
 FIGURES = {"inl": inl, "csp_linearity": csp_linearity, "enc": enc, "recovery": recovery, "return": settling,
-           "startup": startup}
+           "rate": rate, "startup": startup}
 
 
 def main(argv):

@@ -20,18 +20,19 @@ module channel_model (
   localparam real COARSE = 20.0;     // ns
   localparam real TOP_ROOM = 0.3;    // csp_out's top above V_Q
   localparam real C_CHAIN = 0.5e-12; // each inner capacitor of the chain, as drawn
-  localparam int REQUIRED = 33;
+  localparam int REQUIRED = 36;
 
   // parameters
   real v_q, v_aux0, c_f, r_f, c_aux, c_lpf, chain_tau, c_cal;
   real v_th1, v_th2, v_th3, v_floor;
+  real v_clamp, c_s, s_room;
   real i_res1, i_res1_slow, i_res2_slow;
   real i_res2_table[0:15];
   real hold_offset, droop_rate;
   real r_chain;
 
   // internal nodes
-  real lpf_end, i_lpf, i_sink1, i_sink2, i_in, i_res2;
+  real lpf_end, i_lpf, i_sink1, i_sink2, i_in, i_res2, q_s;
   logic rst, slow, arm, sink_en, fb_on, aux_rst, strobe;
   logic capture1, capture2, compare;
   logic csp_settled, lpf_settled, aux_settled;
@@ -47,8 +48,8 @@ module channel_model (
   assign i_res2 = $isunknown(trim) ? 0.0 : i_res2_table[trim];
 
   csp u_csp (
-      .tick, .dt, .i_in, .i_sink(i_sink1), .fb_on, .v_q, .c_f, .r_f, .v_floor,
-      .v_top(v_q + TOP_ROOM), .csp_out, .settled(csp_settled));
+      .tick, .dt, .i_in, .i_sink(i_sink1), .fb_on, .v_q, .c_f, .r_f, .v_clamp, .c_s, .s_room,
+      .v_floor, .v_top(v_q + TOP_ROOM), .csp_out, .q_s, .settled(csp_settled));
 
   thresholds u_thresholds (.tick, .csp_out, .v_th1, .v_th2, .v_th3, .rst, .slow);
 
@@ -115,6 +116,9 @@ module channel_model (
         "v_th2": v_th2 = value;
         "v_th3": v_th3 = value;
         "v_floor": v_floor = value;
+        "v_clamp": v_clamp = value;
+        "c_s": c_s = value;
+        "s_room": s_room = value;
         "i_res1": i_res1 = value;
         "i_res1_slow": i_res1_slow = value;
         "i_res2_slow": i_res2_slow = value;

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
-// C_F integrates the input current and R_F bleeds it through SW_F. The output
-// stays between its floor and its top, and charge that arrives while it sits on
-// the floor waits on the input in q_f until the sinks remove it.
+// C_F integrates the input current and R_F bleeds it through SW_F. Once the
+// output reaches the clamp level, C_S joins the feedback: the output holds the
+// clamp, the input stays a virtual ground, and the charge beyond C_F's share
+// moves onto C_S until the sinks take it back. Charge beyond C_S's room waits
+// on the input, with the output on its floor.
 module csp
   import model_pkg::*;
 (
@@ -14,23 +16,34 @@ module csp
     input  real  v_q,
     input  real  c_f,
     input  real  r_f,
+    input  real  v_clamp,
+    input  real  c_s,
+    input  real  s_room,
     input  real  v_floor,
     input  real  v_top,
     output real  csp_out,
+    output real  q_s,
     output logic settled
 );
   // closed-loop time constant with a 10 pF strip
   localparam real TAU_LOOP = 4e-9;
 
-  real q_f;
+  real q_in;
+  real q_clamp;
   real target;
   real i_rf;
 
   always @(tick) begin
     i_rf = fb_on ? (v_q - csp_out) / r_f : 0.0;
-    q_f += (i_in - i_sink - i_rf) * dt;
+    q_in += (i_in - i_sink - i_rf) * dt;
 
-    target = v_q - q_f / c_f;
+    // C_F alone down to the clamp, then C_S up to its room
+    q_clamp = c_f * (v_q - v_clamp);
+    q_s = q_in - q_clamp;
+    if (q_s < 0.0) q_s = 0.0;
+    if (q_s > c_s * s_room) q_s = c_s * s_room;
+
+    target = v_q - (q_in - q_s) / c_f;
     if (target < v_floor) target = v_floor;
     if (target > v_top) target = v_top;
 
@@ -39,7 +52,8 @@ module csp
   end
 
   task automatic rest;
-    q_f = 0.0;
+    q_in = 0.0;
+    q_s = 0.0;
     csp_out = v_q;
     settled = 1'b1;
   endtask

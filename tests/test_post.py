@@ -44,3 +44,35 @@ def test_return_alone(tmp_path, monkeypatch, capsys):
 def test_return_without_its_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "return"]) == 1
+
+
+def write_pair(path, first, second, back):
+    rows = ["time v(csp_out) v(second)"]
+    for step in range(100):
+        time = step * 1e-7
+        # csp_out leaves its level 0.2 us after each event starts
+        dipped = first + 2e-7 <= time < first + 7e-7 or second + 2e-7 <= time < back
+        rows.append(f"{time:.9g} {2.0 if dipped else 2.5} {1 if time >= second else 0}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_return_of_the_second_event(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path / "rate.txt", 1e-6, 5e-6, 6.5e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "rate"]) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(1.5, abs=0.11)
+
+
+def test_return_of_the_second_event_ignores_the_first(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path / "rate.txt", 1e-6, 2e-6, 2.4e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "rate"]) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(0.4, abs=0.11)
+
+
+def test_return_of_the_second_event_needs_its_marker(tmp_path, monkeypatch):
+    (tmp_path / "rate.txt").write_text("time v(csp_out) v(event)\n0 2.5 0\n1e-7 2.5 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "rate"]) == 1

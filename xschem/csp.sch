@@ -15,9 +15,9 @@ C {ipin.sym} 2900 -200 0 0 {name=p7 lab=vcl}
 C {ipin.sym} 2900 -160 0 0 {name=p8 lab=rst}
 C {ipin.sym} 2900 -120 0 0 {name=p9 lab=slow}
 C {ipin.sym} 2900 -80 0 0 {name=p10 lab=aux_rst}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M1 l=1u w=640u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M1 l=1u w=960u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=M2 l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=M3 l=3u w=700u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=M3 l=3u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 460 0 0 {name=M4 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=M5 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 140 0 0 {name=M6 l=2u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -589,12 +589,13 @@ C {lab_pin.sym} 4420 1130 2 0 {name=l1121 sig_type=std_logic lab=en}
 C {lab_pin.sym} 4420 1190 2 0 {name=l1122 sig_type=std_logic lab=avss}
 N 4420 1160 4460 1160 {}
 C {lab_pin.sym} 4460 1160 2 0 {name=l1124 sig_type=std_logic lab=avss}
-T {input 600 uA,
-gm 4.3 mS, vov 0.2 v} 480 80 0 0 0.2 0.2 {}
+T {input 900 uA, vov 0.2 v: the
+clamp loop's current covers the
+event's 0.8 mA peak} 480 80 0 0 0.2 0.2 {}
 T {input cascode, keeps the
 m1 gate-drain voltage low} 480 280 0 0 0.2 0.2 {}
-T {fold sink 700 uA,
-vov 0.26 v, 2100 um2
+T {fold sink 1000 uA,
+vov 0.26 v, 3000 um2
 for its 1/f noise} 960 600 0 0 0.2 0.2 {}
 T {fold cascode} 960 440 0 0 0.2 0.2 {}
 T {load cascode,
@@ -628,8 +629,7 @@ T {vmid divider, 250 k} 1860 1640 0 0 0.2 0.2 {}
 T {vmid decoupling} 1660 1650 0 0 0.2 0.2 {}
 T {bias diode 10 uA} 270 1840 0 0 0.2 0.2 {}
 T {fold sink reference 20 uA} 680 1840 0 0 0.2 0.2 {}
-T {fold sink diode,
-two m3 units} 470 2210 0 0 0.2 0.2 {}
+T {fold sink diode} 470 2210 0 0 0.2 0.2 {}
 T {fold cascode
 reference 10 uA} 1920 1840 0 0 0.2 0.2 {}
 T {fold cascode diode} 1920 2060 0 0 0.2 0.2 {}
@@ -642,7 +642,7 @@ T {cascode bias sink} 1080 2200 0 0 0.2 0.2 {}
 T {shorts rfn during start-up} 380 3220 0 0 0.2 0.2 {}
 T {fold sink gate filter, 16 meg:
 the mirror gains the reference
-noise by 35} 670 3160 0 0 0.2 0.2 {}
+noise by 50} 670 3160 0 0 0.2 0.2 {}
 T {20 pF plus the m3 gate} 660 3370 0 0 0.2 0.2 {}
 T {shorts rfp during start-up} 720 2780 0 0 0.2 0.2 {}
 T {load gate filter, 16 meg:

@@ -349,6 +349,49 @@ print charge
     return c_hold, figure(output, "leak", name) / c_hold
 
 
+# clamp run: 20 pC, read while C_S holds charge, with a test capacitor of C_S's drawn size
+CLAMP_EVENT = 20e-12
+CLAMP_START = 150e-9
+CLAMP_READ = CLAMP_START + 150e-9
+CAPACITOR = re.compile(r"^XCS in fs cap_cmim w=(\S+) l=(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def saturation_capacitor():
+    """C_S's width and length as the netlist of this run draws it."""
+    with open(environment("SIGNOFF_NETLIST")) as handle:
+        text = handle.read()
+    start = text.lower().find(".subckt csp ")
+    end = text.lower().find(".ends", start)
+    match = CAPACITOR.search(text, start, end) if start >= 0 else None
+    if not match:
+        raise MeasureError("no C_S (XCS in fs) in the csp netlist")
+    return match.group(1), match.group(2)
+
+
+def clamp(seed):
+    """The clamp level, C_S and the far plate's room, from one 20 pC event."""
+    width, length = saturation_capacitor()
+    body = harness(seed + f"""
+.param q1={CLAMP_EVENT:.6g} tev={CLAMP_START:.6g}
+vcsref csref 0 pwl(0 0 5n 0 10n 1)
+xcsref csref 0 cap_cmim w={width} l={length}
+.option method=gear
+.control
+save v(csp_out) v(xchan.xcsp.x) v(xchan.xcsp.fco) i(vcsref)
+tran 1n {CLAMP_READ:.6g}
+meas tran charge integ i(vcsref) from=0 to={CLAMP_START:.6g}
+meas tran v_clamp find v(csp_out) at={CLAMP_READ:.6g}
+meas tran x_rest find v(xchan.xcsp.x) at={CLAMP_START - 2e-9:.6g}
+meas tran fco_clamp find v(xchan.xcsp.fco) at={CLAMP_READ:.6g}
+let c_s = -charge
+let s_room = x_rest - fco_clamp
+print v_clamp c_s s_room
+.endc
+""")
+    name, output = simulate("clamp", body)
+    return {key: figure(output, key, name) for key in ("v_clamp", "c_s", "s_room")}
+
+
 def measure_parameters(resting=None, workers=2):
     """The model's parameters from runs of the whole channel at this corner and sample. Every run
     after the one at rest starts from its node voltages."""
@@ -358,7 +401,9 @@ def measure_parameters(resting=None, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         chained = pool.submit(chain, seed)
         walked = pool.submit(walk, resting)
+        clamped = pool.submit(clamp, seed)
         values.update(chained.result())
+        values.update(clamped.result())
         held = pool.submit(hold, levels, seed, values["c_aux"])
         drooped = pool.submit(droop, levels, seed, values["c_aux"])
         snapshots = walked.result()
@@ -390,7 +435,7 @@ def write_parameters(values, path):
 
 
 SCALES = {"v_": ("_v", 1.0), "c_": ("_pf", 1e12), "i_": ("_ua", 1e6)}
-SPECIAL = {"r_f": ("r_f_mohm", 1e-6), "chain_tau": ("chain_tau_ns", 1e9), "hold_offset": ("hold_offset_mv", 1e3),
+SPECIAL = {"r_f": ("r_f_mohm", 1e-6), "s_room": ("s_room_v", 1.0), "chain_tau": ("chain_tau_ns", 1e9), "hold_offset": ("hold_offset_mv", 1e3),
            "hold_droop_rate": ("hold_droop_mv_per_100us", 1e3 * 100e-6)}
 
 

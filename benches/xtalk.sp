@@ -59,6 +59,8 @@ foreach strip 10p 40p
   end
   echo "resets = $&resets"
   echo "strobes = $&strobes"
+  let resets_strobes = resets + strobes
+  echo "resets_strobes = $&resets_strobes"
 end
 .endc
 .end

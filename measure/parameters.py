@@ -5,7 +5,7 @@ from .waves import MeasureError, finite_number
 CODES = range(16)
 
 NAMES = (("v_q", "v_in", "v_aux0", "c_f", "r_f", "c_aux", "c_lpf", "chain_tau", "c_cal",
-          "v_th1", "v_th2", "v_th3", "v_floor", "i_res1")
+          "v_th1", "v_th2", "v_th3", "v_floor", "v_clamp", "c_s", "s_room", "i_res1")
          + tuple(f"i_res2_c{code}" for code in CODES)
          + ("i_res1_slow", "i_res2_slow", "hold_offset", "c_hold", "hold_droop_rate"))
 

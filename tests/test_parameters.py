@@ -220,7 +220,7 @@ def test_parameter_file_order_and_format():
     assert [line.split()[0] for line in lines] == list(NAMES)
     assert lines[0] == "v_q 1.000000000e-06"
     assert lines[NAMES.index("i_res2_c15")].split()[0] == "i_res2_c15"
-    assert len(NAMES) == 35
+    assert len(NAMES) == 38
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "nan", "text"])

@@ -8,9 +8,9 @@ TYPICAL = os.path.join(FOLDER, "model_typical.txt")
 
 # I_res2 scale: each 1% moves the null by about one code
 CASES = {
-    "model_null_low.txt": (1.0826, "the null near code 0.5"),
-    "model_null_high.txt": (0.941, "the null near code 14.5"),
-    "model_null_between.txt": (1.0067, "the null half-way between two codes"),
+    "model_null_low.txt": (1.0642, "the null near code 0.5"),
+    "model_null_high.txt": (0.9214, "the null near code 14.5"),
+    "model_null_between.txt": (1.003, "the null half-way between two codes"),
 }
 
 

@@ -10,9 +10,10 @@ Signals of Deeply Saturated Pre-Amplifiers Connected to Semiconductor Detectors"
 ```
  cal_in ──┤├ 1 pF (calinj)
            │
- strip ── in ─┬──────────────── csp ─────────────┬──────────────────────────────── csp_out
-              │  R_F 2 Mohm via SW_F, C_F 1 pF   │
-              │                                  ├── schmitt (V_th1, V_th2, V_th3) ── rst, slow
+ strip ── in ─┬──┬───────────── csp ─────────────┬──────────────────────────────── csp_out
+              │  │ R_F 2 Mohm via SW_F, C_F 1 pF │
+              │  └┤├ C_S 10.8 pF ── switch ── x ◄┤ clamp on fco at vcl
+              │                                  ├── schmitt (V_th1, V_th2, V_th3, vcl) ── rst, slow
            sink 1 (core) ◄── rst, slow           │
                                                  ├── lpf: RC chain ──── C_LPF (core) ──┐ sum
                                                  └── lpf: arm comparator (own RC copy)  │
@@ -22,6 +23,14 @@ Signals of Deeply Saturated Pre-Amplifiers Connected to Semiconductor Detectors"
                                                               hold (two C_hold, StrongARM) ── cmp_out
                     ctrl: sink enables, SW_F, SW_AUX from arm and rst, read strobe, timers, level shifters
 ```
+
+A large event drives csp_out down to the clamp level, 0.13 to 0.18 V under V_th1. There a clamp device on
+the folded cascode's output conducts by itself and steers the amplifier's current out of node x, which a
+30 uA lift otherwise holds at avdd. The far plate of the saturation capacitor C_S follows x through a
+switch that closes at the arm, so the charge beyond C_F's share moves onto C_S and the input stays a
+virtual ground: from 100 ns after a 20 pC event's start, in stays within 10 mV of rest. As sink 1 drains,
+x climbs back to avdd, C_S returns to the charge it joined with, and csp_out ramps up from the clamp. The
+switch opens in the slow phase of the reset, so both of its charge steps land inside the reset.
 
 A reset drains both sinks at 10 uA until csp_out climbs past V_th3, 330 mV below V_th2. From there a tenth
 of each sink runs until csp_out reaches V_th2, just below the resting level, so the stop no longer depends
@@ -33,8 +42,8 @@ one busy pulse.
 
 | Cell | Contents | avdd current (tt) |
 |---|---|---|
-| csp | PMOS input (640/1 um, 600 uA) with a PMOS cascode, NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors | 0.90 mA |
-| schmitt | replicas of the CSP input, follower and floor, one rhigh ladder for V_th1, V_th2 and V_th3, three comparators and a latch | 214 uA |
+| csp | PMOS input (960/1 um, 900 uA) with a PMOS cascode, NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (30 uA, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim | 1.20 mA |
+| schmitt | replicas of the CSP input, follower and floor, one rhigh ladder for V_th1, V_th2, V_th3 and the clamp gate vcl (0.30 of the swing), three comparators and a latch | 214 uA |
 | core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) |
 | sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 22 uA |
 | lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 54 uA |

@@ -211,6 +211,58 @@ holds each code 1 us.
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
 range.
 
+The input through saturation
+----------------------------
+
+**Saturation capacitor C_S.** The CSP's loop now stays closed through an event. An NMOS clamp (MC)
+with its gate on the schmitt ladder's tap vcl and its source on fco conducts by itself once fco falls
+to vcl less its V_GS, so csp_out stops about 0.13 to 0.18 V under V_th1. The amplifier's output current
+then flows out of node x, which a 30 uA lift (MX) holds at avdd while nothing draws on it. x falls as
+far as the charge needs, and a switch (MKN, MKP) joins x to the far plate of C_S (10.8 pF, top plate on
+in), so the input stays a virtual ground. As sink 1 drains, the lift brings x back to avdd and C_S
+back to the charge it joined with, and the clamp lets csp_out ramp up. The far plate has x's swing from
+avdd down to about 0.8 V, not csp_out's, so C_S is sized from x: 19 pC over the 1.5 V that x falls at
+ss_cold and 3.0 V. The loop through C_S has one high-impedance node (x), with fco held low by the
+clamp's source, and its margin with C_S held in the loop is 74 deg with 10 pF and 90 deg with 40 pF at
+all three corners without a zero. The series resistance of the switch stays far below the pole that it
+would make with x's capacitance.
+
+**Far plate floating at the operating point.** The first runs started with the far plate where the
+operating point left it, 0.44 V (the 1 Tohm shunts against the off switch's leakage), and the first
+event dumped 31 pC into in when the switch closed. In the chip the far plate stands at avdd after
+start-up (the start-up timer closes the switch) and after every event. The channel harness sets
+.ic of the far plate to avdd, the level that those leave.
+
+**Switch closed too late.** With the switch closed while csp_out lay under V_th3 (slow low), the
+V_th3 comparator's 4 to 5 ns delay closed it just as the clamp engaged on 20 pC. The switch now closes
+at the arm (busy), 3 ns earlier, and a latch set in the reset's slow phase (rst and slow) opens it
+there, so that its closing and opening steps both land inside the reset and sink 1 drains them. The
+latch clears when busy ends, so the switch does not close again after the reset.
+
+**Charge of the switch as it opens.** Opening at the slow phase left the far plate 9 mV above x (97 fC
+on C_S), because nearly all of the PMOS's channel charge goes to C_S. The benches start from the far
+plate at avdd, so the first event after the operating point differs from every later one by that
+charge. Dummies on the far plate (PMOS 16 um, NMOS 5 um, gates on the opposite phase) leave about
+-0.4 to +1 mV at tt.
+
+**Clamp too close to V_th1.** With the clamp gate at 0.38 of the ladder's swing, the clamp's soft
+onset held a 2 pC event at 1.46 V, 20 mV under V_th1, so its reset started after the arm's time-out
+had closed SW_AUX and the 2 pC flat-top came out at a third of its height (INL 3.66% FS at tt). The
+tap moved to 0.30 of the swing, which holds 2 pC at 1.32 V at all three corners, between V_th1 and the
+deepest point that 2 pC reaches without C_S (1.12 to 1.23 V).
+
+**Loop-gain operating point with C_S held.** A 1 MH inductor across C_S, meant to set the clamp's dc
+point, made the transient operating point ring and fail at tt. A 1 Gohm resistor in its place sets
+the same point (x equals in at dc), is open at the loop's frequencies, and converges at all corners.
+
+**Struck input during the event.** With the 600 uA input the struck input still rose 0.41 V during
+the 25 ns rise of 20 pC (in the array strip model at tt, 10 pF), because the event's 0.8 mA peak turns
+the input device off and the amplifier's output current stops at 600 uA. Through 0.4 C to each side
+that moved each neighbour's csp_out down 1.56 V, within 20 mV of its V_th1. The input device now runs
+at 900 uA (960/1 um, same current density) and the fold sink at 1000 uA, so that the clamp loop's
+current covers the peak: the struck input rises 0.24 V and the neighbours fall 0.97 V. The idle power
+rose from 4.4 to 5.4 mW and the ENC at ff_hot fell from 862 to 850 e (schematic runs at tt and ff_hot).
+
 Model and calibration logic
 ---------------------------
 

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice by reading, before any circuit existed, and the first-cut channel once more
 from its netlists and waveforms. Each finding below names the case that failed, how serious it was, what
 the design does about it, and the run that covers it. Findings R1 to R13 come from the first review, S1 to
-S5 from the second, whose cases were then checked against the circuit as built, and 14 to 19 from the
-review of the first cut. A run named as pending is listed in signoff/pending with its reason.
+S5 from the second, whose cases were then checked against the circuit as built, 14 to 19 from the
+review of the first cut, and 20 to 28 from the review of the signed-off channel and of the plan for the
+channel in an array. A run named as pending is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,71 @@ review of the first cut. A run named as pending is listed in signoff/pending wit
      - minor
      - core, sink_bias and csp are drawn in signal flow, supplies at top and bottom.
      - read at the next review
+   * - 20
+     - Two channels, 10 pF strips with 3 pF between them, 10 pC on one, tt: the struck input rose
+       0.52 V while its CSP sat on its floor, and the neighbour's csp_out fell 1.55 V, armed, missed
+       its reset by 30 mV and ended 0.22 V above rest.
+     - serious
+     - The saturation capacitor C_S keeps the loop closed through the event (csp cell, clamp MC, lift
+       MX, far plate switch). The struck input stays within the in_hold row's 20 mV from 100 ns after
+       the event's start.
+     - xtalk and xtalk_40p (array strip model, rows xtalk_resets and xtalk_shared); recovery (row
+       in_hold)
+   * - 21
+     - Two 10 pC events 1.5 us apart give one strobe, one busy pulse and a flat-top of both charges,
+       with nothing that marks it.
+     - serious
+     - A pileup pin, which comes with the array's pins.
+     - pending (pileup, not built yet)
+   * - 22
+     - A far plate that follows csp_out down from below V_th1 has 0.71 V at ss_cold and would need
+       about 27 pF.
+     - serious
+     - The far plate follows node x, which the amplifier's own current drives from avdd down to about
+       0.8 V once the clamp holds fco, so C_S is 10.8 pF, sized from x's 1.5 V at ss_cold for 20 pC.
+     - inl at 20 pC at every corner; recovery (row in_hold); the far plate's room, s_room, printed by
+       the model bench
+   * - 23
+     - A clamp that conducts by itself never turns fully off, and its weak-inversion tail into the
+       far plate would hold csp_out off rest through R_F.
+     - serious
+     - The clamp's tail flows from x, which the lift holds at avdd, not from C_S, and the far plate
+       switch opens in the slow phase of the reset, a fixed point of every reset; the far plate is
+       left at x's level, avdd.
+     - return and return_mismatch; recovery_rate (rows return_rate and return_rate_flat_top); enc
+   * - 24
+     - With C_S in the feedback the loop's feedback factor rises 7 to 9 times and the margin falls to
+       25 to 35 deg if C_S is driven from the follower.
+     - serious
+     - C_S is driven from x, the loop's one high-impedance node while the clamp holds fco, so the loop
+       with C_S held is a single integrator. No series zero is needed; the switch's resistance stays
+       far below the pole it would make with x.
+     - csp_loop (row csp_phase_margin_cs, 10 and 40 pF, every corner)
+   * - 25
+     - A 2 pC calibration charge on a zero baseline might not reach the clamp, so that only the
+       1 pC-baseline half would use C_S.
+     - serious
+     - The clamp gate sits at 0.30 of the ladder's swing, which holds 2 pC at 1.32 V, between V_th1
+       and the 1.12 to 1.23 V that 2 pC reaches without C_S, at every corner. C_S's cycle closes at
+       avdd in both halves.
+     - rejection and rejection_mismatch at the model's code
+   * - 26
+     - While C_S drains, csp_out stands at the clamp level and the arm cannot see a second event.
+     - serious
+     - The pileup detection takes the second event from the clamp branch; it comes with the pileup
+       pin.
+     - pending (pileup, not built yet)
+   * - 27
+     - CI took 2878 s on 8 cores and would not leave room for a second polarity and an array on 2
+       cores.
+     - serious
+     - Every bench's channel time cut to its figure, one operating point and one block run serving
+       several parameters.
+     - the CI time printed by .ci/run and given in the README
+   * - 28
+     - The model's own null of the 10 pC Q0 term lay at codes 8.6, 7.6 and 10.3 against the channel's
+       7.1, 8.9 and 5.3.
+     - minor
+     - The rejection bench prints the model's own null beside the model's code and the channel's null
+       at every corner and sample.
+     - rejection and rejection_mismatch (model_null_code printed)

@@ -44,6 +44,14 @@ follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event le
    * - SW_AUX closes
      - about 2.35 us
 
+Beyond about 1.7 pC csp_out reaches the clamp level, 0.13 to 0.18 V under V_th1, where a clamp on the
+folded cascode's output conducts by itself and steers the amplifier's current out of node x. The far plate
+of the saturation capacitor C_S (10.8 pF) follows x through a switch that closes at the arm, so the charge
+beyond C_F's share moves onto C_S while the input stays a virtual ground. As sink 1 drains, x returns to
+avdd, C_S gives its charge back, and csp_out ramps up from the clamp. The switch opens in the slow end of
+the reset, so both of its charge steps fall inside the reset and are drained with the event. C_S adds only
+its bottom plate's parasitic to the input at rest.
+
 The trim sets I_res2 = I_res1 (1 + 0.01 (code - 7.5)) nominally. Inside the channel at tt the ratio runs
 from 0.912 at code 0 to 1.062 at code 15 in steps of 0.99 to 1.03%.
 
@@ -135,6 +143,16 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
 (3.6 V, 85 C, bcs passives).
+
+In an array
+-----------
+
+On a strip detector most of a strip's capacitance is to its neighbours, and each neighbour's CSP takes
+that capacitance times the struck input's movement. The benches model three strips side by side, each of
+capacitance C (10 or 40 pF), with 0.4 C to each neighbour and 0.2 C to the backplane, each on its own
+channel (benches/array.inc). Because C_S holds the struck input, the neighbours see only its movement
+during the event's rise, while the input device is turned off by the 0.8 mA peak of 20 pC. The figures are
+in the results below (xtalk_resets, xtalk_shared).
 
 Calibration logic
 -----------------

@@ -77,14 +77,17 @@ wire loads.
 ## Model and calibration logic
 
 model/ holds a real-number SystemVerilog model of the channel, one file a block: the CSP as a charge
-integrator with C_F, R_F, SW_F, its floor and top, the thresholds, the two sinks with the trim table, the
+integrator with C_F, R_F, SW_F, C_S joining at the clamp level with the input held, its floor and top,
+the thresholds, the two sinks with the trim table, the
 chain into C_LPF with the arm on its RC copy, the integrator on C_AUX with its follower while SW_AUX is
 closed, the ctrl timers, and the hold with its offset and droop. It reads its parameters from a file that
 benches/parameters.py writes from runs of the whole channel netlist at the same corner and mismatch
 sample: I_res1 and I_res2 at every code from operating points with the sink nodes set by added sources,
 C_F as charge over the csp_out step, R_F from its decay, C_AUX, C_LPF, C_CAL and the chain's delay from one
-transient with SW_AUX held open, the threshold taps, and the hold's offset and droop at the calibration's
-level. The model runs in Icarus.
+transient with SW_AUX held open, the threshold taps, the clamp level, C_S and the far plate's room from
+one 20 pC event with a test capacitor of C_S's drawn size, and the hold's offset and droop at the
+calibration's level. Every run after the first starts from the channel's node voltages at rest. The model
+runs in Icarus.
 
 rtl/cal_search.sv is the start-up calibration search on dvdd at 10 MHz (clk, rst_n, start, done, trim[3:0],
 hold_en, cmp_en, cmp_out, cal_base, cal_fire). From the MSB it sets each bit, injects 2 pC on a zero
@@ -98,6 +101,15 @@ sets in tests/cases/model_*.txt against an exhaustive sweep of every code, with 
 and a reset in the middle of one, and an Icarus reset test, and `flow` prints the flow's violations and
 slacks. The rejection bench runs the search on the model at each corner and mismatch sample and checks
 the transistors at the code it finds. doc/datasheet.rst is the channel's reference manual.
+
+## Array strip model
+
+benches/array.inc places three channels on three strips side by side, each of capacitance C (10 or 40 pF)
+with 0.4 C to each neighbour and 0.2 C to the backplane, the outer strips' far sides to ground, each with
+its own bias source and bench surroundings. benches/xtalk.sp strikes the middle strip with 20 pC at 10 and
+40 pF and counts the neighbours' resets and read strobes until the middle channel's strobe.
+benches/xtalk_shared.sp reads a neighbour's flat-top for 10 pC at the instant of 20 pC on the middle strip
+against its 10 pC alone, at 10 pF.
 
 ## Results
 

@@ -24,15 +24,17 @@ alone, so the reset ends at V_th2, just below the resting level V_Q, whatever th
 read strobe comes 0.6 us after the reset ends, and SW_AUX closes 1.0 us after it. An arm that no reset
 follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event leaves C_AUX empty.
 
-.. list-table:: One 10 pC event at tt, 10 pF strip (a scratch transistor run of benches/harness.inc with the core from its schematic, outside CI and not kept as a bench)
+.. list-table:: One 10 pC event at tt, 10 pF strip (a scratch transistor run of benches/harness.inc with the core extracted, on the circuits of commit 4869357, outside CI and not kept as a bench)
    :header-rows: 1
 
    * - Instant after the event starts
      - Time
    * - arm, SW_AUX opens
      - 10 ns
+   * - far plate switch closes
+     - 11 ns
    * - csp_out crosses V_th1
-     - 18 ns
+     - 17 ns
    * - reset starts, sinks on, SW_F open
      - 22 ns
    * - slow end of the reset (csp_out above V_th3)
@@ -42,7 +44,7 @@ follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event le
    * - read strobe
      - 1.99 us
    * - SW_AUX closes
-     - about 2.35 us
+     - about 2.42 us
 
 Beyond about 1.7 pC csp_out reaches the clamp level, 0.13 to 0.18 V under V_th1, where a clamp on the
 folded cascode's output conducts by itself and steers the amplifier's current out of node x. The far plate

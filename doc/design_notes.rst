@@ -263,6 +263,34 @@ at 900 uA (960/1 um, same current density) and the fold sink at 1000 uA, so that
 current covers the peak: the struck input rises 0.24 V and the neighbours fall 0.97 V. The idle power
 rose from 4.4 to 5.4 mW and the ENC at ff_hot fell from 862 to 850 e (schematic runs at tt and ff_hot).
 
+**Neighbours of a 40 pF strip.** In the array strip model (benches/xtalk.sp, scratch runs at tt) 20 pC
+on the middle strip left both neighbours without a reset at 10 pF but reset each of them once, with a
+read strobe, at 40 pF, where 0.4 C is 16 pF. A neighbour resets once its csp_out falls past V_th1, about
+1.58 pC of coupled charge at tt and 1.33 pC at ss_cold, so the struck input must stay within about
+0.1 V during the event's rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Struck input's rise, 40 pF
+     - Neighbour's fall, 40 pF
+     - Neighbour resets and strobes, 10 pF / 40 pF
+   * - C_S with the 600 uA input
+     - 0.196 V
+     - 1.78 V, to its clamp
+     - 0 / 2 each side counted together (one reset and one strobe a side)
+   * - C_S with the 900 uA input
+     - 0.147 V
+     - 1.76 V, to its clamp
+     - 0 / 2 (one reset and one strobe a side)
+
+The input's rise during the rise of the event is about I/gm of the input device plus the loop's lag, so
+0.1 V at 40 pF needs about twice the input's transconductance, four times its current in strong
+inversion, which the 6 mW power row does not leave. In both 40 pF runs the three-channel transient then
+stopped with a time step too small at about 1.2 us, during the neighbours' resets. The row
+xtalk_resets stays in signoff/pending with these two attempts recorded.
+
 Model and calibration logic
 ---------------------------
 

@@ -275,15 +275,15 @@ read strobe, at 40 pF, where 0.4 C is 16 pF. A neighbour resets once its csp_out
    * - Attempt
      - Struck input's rise, 40 pF
      - Neighbour's fall, 40 pF
-     - Neighbour resets and strobes, 10 pF / 40 pF
+     - Resets and strobes of each neighbour, 10 pF and 40 pF
    * - C_S with the 600 uA input
      - 0.196 V
      - 1.78 V, to its clamp
-     - 0 / 2 each side counted together (one reset and one strobe a side)
+     - none at 10 pF, one reset and one strobe at 40 pF
    * - C_S with the 900 uA input
      - 0.147 V
      - 1.76 V, to its clamp
-     - 0 / 2 (one reset and one strobe a side)
+     - none at 10 pF, one reset and one strobe at 40 pF
 
 The input's rise during the rise of the event is about I/gm of the input device plus the loop's lag, so
 0.1 V at 40 pF needs about twice the input's transconductance, four times its current in strong

@@ -211,6 +211,218 @@ holds each code 1 us.
 40 pF. Sink 2's main device was narrowed from 23.44 to 22.9 um to bring the nulls to the middle of the trim
 range.
 
+Array strip model on the channel without C_S
+--------------------------------------------
+
+The array strip model (benches/array.inc) places three strips side by side, each on its own channel
+with the surroundings of a single-channel bench: 10 uA bias with 1 Mohm, cal_in at rest through
+50 ohm, digital inputs at dvdd levels through 100 ohm, trim code 8, 1 pF on csp_out and aux_out,
+10 fF on cmp_out and busy, and the hold's nodesets and 1 Tohm shunts for each channel. Every strip
+has a capacitance C in all and reaches its channel's input through 20 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Value
+   * - strip to each neighbour
+     - 0.4 C
+   * - strip to the backplane (avss)
+     - 0.2 C
+   * - far side of an outer strip to avss
+     - 0.4 C
+
+Each strip has its own triangle source (25 ns rise, 25 ns fall), and all three start at the same
+instant. The testbench xtalk strikes the middle strip with 20 pC at C = 10 pF and at C = 40 pF. Each
+run stops at the middle channel's read strobe, and the rising edges of each neighbour's rst, strobe
+and busy are counted over the whole run. The testbench xtalk_shared reads the left channel's
+flat-top for 10 pC alone and for 10 pC at the instant of 20 pC on the middle strip (C = 10 pF), each
+run stopped at the left channel's read strobe, and gives shared_pct as 100 times the magnitude of
+the difference over the flat-top alone. The flat-top is aux_out at the channel's own read strobe
+less aux_out 2 ns before the event.
+
+The idle operating point of the three channels held csp_out, aux_out and in within 10 nV over
+0.5 us, so the events start at 50 ns. The left channel's flat-top for 10 pC alone was 0.710641 V
+with the event at 0.4 us and at 50 ns alike (tt).
+
+Results
+~~~~~~~
+
+The figures below come from `signoff sim` of xtalk and xtalk_shared on the circuit of commit
+0337a26, the channel without C_S, with the core extracted from its layout and every other cell
+simulated from its schematic. The tt runs were made in the working tree before C_S was merged. The
+ss_cold and ff_hot runs were made in an export of commit 0337a26 with its netlists and core rebuilt
+(make netlist layout) and the testbenches of commit ad8eec5, less the initial condition on C_S's far
+plates, which this circuit does not have. Those testbenches also print resets_strobes, the sum of
+resets and strobes, which the tt runs did not yet print. The figures of the two neighbours were
+equal at every corner, so one row serves both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Name
+     - tt
+     - ss_cold
+     - ff_hot
+   * - resets of each neighbour, 10 pF
+     - resets_left_10p, resets_right_10p
+     - 1
+     - 1
+     - 1
+   * - read strobes of each neighbour, 10 pF
+     - strobes_left_10p, strobes_right_10p
+     - 1
+     - 1
+     - 1
+   * - busy pulses of each neighbour, 10 pF
+     - busy_left_10p, busy_right_10p
+     - 1
+     - 1
+     - 1
+   * - largest fall of a neighbour's csp_out, 10 pF
+     - fall_left_v_10p, fall_right_v_10p
+     - 2.369 V
+     - 1.995 V
+     - 2.750 V
+   * - rise of the struck input above rest, 10 pF
+     - in_rise_v_10p
+     - 1.400 V
+     - 1.409 V
+     - 1.397 V
+   * - middle channel's read strobe after the event's start, 10 pF
+     - mid_strobe_us_10p
+     - 3.079 us
+     - 3.112 us
+     - 3.025 us
+   * - resets of each neighbour, 40 pF
+     - resets_left_40p, resets_right_40p
+     - 1
+     - 1
+     - 1
+   * - read strobes of each neighbour, 40 pF
+     - strobes_left_40p, strobes_right_40p
+     - 1
+     - 1
+     - 1
+   * - busy pulses of each neighbour, 40 pF
+     - busy_left_40p, busy_right_40p
+     - 1
+     - 1
+     - 1
+   * - largest fall of a neighbour's csp_out, 40 pF
+     - fall_left_v_40p, fall_right_v_40p
+     - 2.337 V
+     - 1.968 V
+     - 2.713 V
+   * - rise of the struck input above rest, 40 pF
+     - in_rise_v_40p
+     - 0.479 V
+     - 0.487 V
+     - 0.475 V
+   * - middle channel's read strobe after the event's start, 40 pF
+     - mid_strobe_us_40p
+     - 3.209 us
+     - 3.188 us
+     - 3.233 us
+   * - resets and read strobes of both neighbours, each strip
+     - resets, strobes, resets_strobes
+     - 2, 2
+     - 2, 2, 4
+     - 2, 2, 4
+   * - flat-top of 10 pC alone
+     - ft_alone_v
+     - 0.7106 V
+     - 0.6462 V
+     - 0.7884 V
+   * - flat-top of 10 pC with 20 pC on the middle strip
+     - ft_shared_v
+     - 0.8029 V
+     - 0.7335 V
+     - 0.8886 V
+   * - flat-top error of the shared case
+     - shared_pct
+     - 12.99%
+     - 13.51%
+     - 12.71%
+   * - run time of xtalk
+     -
+     - 11.9 min
+     - 14.0 min
+     - 12.6 min
+   * - run time of xtalk_shared
+     -
+     - 10.7 min
+     - 12.8 min
+     - 11.7 min
+
+The run times are wall times, each testbench on one core and the two in parallel, while other
+simulations shared the 8 cores (load average 5 to 8 at tt and 10 to 19 at ss_cold and ff_hot). They
+come to 110 to 130 s of one core per microsecond of channel time for xtalk and 160 to 190 s for
+xtalk_shared.
+
+Neither row of the array holds on this circuit. While the struck channel's CSP sits on its floor,
+its input rises by 1.40 V at 10 pF and 0.48 V at 40 pF (at ff_hot with 10 pF it reaches 4.22 V,
+0.62 V above avdd), and the coupling capacitance (4 pF and 16 pF) moves up to 5.6 and 7.7 pC into
+each neighbour's input. That charge has the polarity of a real event and is several times what a
+neighbour's C_F can take, so each neighbour's csp_out falls to its floor, the arm fires, the reset
+starts at V_th1 and the read strobe follows, once for each neighbour. Both neighbours read a false
+event of their own (xtalk_resets, limit 0, gives 2 resets and 2 strobes at each strip and every
+corner). A neighbour struck with 10 pC at the same instant reads about 1.3 pC of the middle strip's
+charge on top of its own (xtalk_shared, limit 1%, gives 12.7 to 13.5% over the three corners). The
+repair is to keep the CSP's loop closed through the event with the saturation capacitor C_S
+(Fast-reset charge-sensitive channel: architecture, section Beyond the specification: the channel in
+an array). These testbenches were not run on the channel with C_S here.
+
+Design failures and tool traps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+False events in both neighbours of a 20 pC strip
+    The CSP's loop is open while csp_out sits on its floor, so the struck input rises by 0.5 to
+    1.4 V and drives both neighbours through 0.4 C each. The fix is C_S in the CSP's feedback, as
+    planned. The figures above are those of the circuit without it.
+
+Shared charge misread by 13%
+    The same input rise adds about 1.3 pC to a neighbour's own 10 pC before the neighbour's read
+    strobe. The fix is again C_S.
+
+KLU stalls at ss_cold
+    With `.option klu` the three-channel runs took a quarter less time and gave the same flat-top
+    to 1 uV at tt, but at ss_cold the 10 pF run stopped at 1.679 us with "Timestep too small" on
+    ibias_left, 10 ns before the left neighbour's aux_rst rose. The default solver passes the same
+    point, so the testbenches keep the default solver.
+
+A 10 ns largest step stalls at ss_cold
+    With `tran 2n 6u 0 10n` the default solver stopped at ss_cold with "Timestep too small" at
+    1.744 us (40 pF, on ibias_left) and at 1.718 us (shared case, on xright.xctrl.arm_4). itl4=100
+    changed nothing. With the largest step at 2 ns (tran 2n, as in the other benches) both points
+    pass. At tt the 10 ns step saved only 6% of the iterations and moved the flat-top by 31 uV.
+
+`stop when` ignores a vector that is not saved
+    A `stop when v(node) > x` on a node outside the save list never triggers, and the run goes on
+    to its stop time without a word. Every stop node is saved. `delete all`, which removes the stop
+    before the next run, also clears the save list, so each run sets its own saves.
+
+The stop prints a convergence message
+    In these decks a met stop condition is followed by "doAnalyses: Too many iterations without
+    convergence" and "tran simulation interrupted", where a small test deck prints "pause
+    requested". The data end at the first step past the condition, so the strobe and the values
+    at it are read from complete data. signoff does not count the message as an error. A real
+    failure before the strobe leaves the strobe unfound, and signoff then fails the run (checked
+    with runs cut at 0.2 us, which exit 1 and name the failed measure).
+
+Control-language details
+    A variable inside a node name needs braces, v(x{$side}.rst), because v(x$side.rst) reads a
+    variable named side.rst. There is no sum() (the count is mean times length), and the extremes
+    are vecmax and vecmin. A measure is unlet before it is remade in the loop, so that a failed one
+    cannot reuse the previous strip's value.
+
+Run time two to three times the estimate
+    At 110 to 190 s of one core per microsecond of channel time on the shared machine, the four
+    runs (about 10.4 us of channel time) took 21 minutes in one deck at tt. They are split by row
+    into xtalk (the two counting runs, 6.4 us) and xtalk_shared (the two flat-top runs, 4.1 us),
+    which run in parallel in 11 to 14 minutes each.
+
 The input through saturation
 ----------------------------
 
@@ -287,9 +499,10 @@ read strobe, at 40 pF, where 0.4 C is 16 pF. A neighbour resets once its csp_out
 
 The input's rise during the rise of the event is about I/gm of the input device plus the loop's lag, so
 0.1 V at 40 pF needs about twice the input's transconductance, four times its current in strong
-inversion, which the 6 mW power row does not leave. In both 40 pF runs the three-channel transient then
-stopped with a time step too small at about 1.2 us, during the neighbours' resets. The row
-xtalk_resets stays in signoff/pending with these two attempts recorded.
+inversion, which the 6 mW power row does not leave. Both 40 pF runs, made with a 10 ns largest step,
+then stopped with a time step too small at about 1.2 us, during the neighbours' resets (the bench now
+keeps the 2 ns step, see above). The row xtalk_resets stays in signoff/pending with these two attempts
+recorded.
 
 Model and calibration logic
 ---------------------------

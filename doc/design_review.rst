@@ -235,6 +235,8 @@ channel in an array. A run named as pending is listed in signoff/pending with it
      - The model's own null of the 10 pC Q0 term lay at codes 8.6, 7.6 and 10.3 against the channel's
        7.1, 8.9 and 5.3.
      - minor
-     - The rejection bench prints the model's own null beside the model's code and the channel's null
-       at every corner and sample.
+     - Not closed. The rejection bench prints the model's own null beside the model's code and the
+       channel's null at every corner and sample; with C_S the model's null lies 2 codes above the
+       channel's at tt and under mismatch and 5 codes above at ff_hot, and the term that moves it is
+       not yet carried by the model.
      - rejection and rejection_mismatch (model_null_code printed)

@@ -1,14 +1,15 @@
 * recovery_40p: return of csp_out after a 20 pC event on a 40 pF strip
 .include $ROOT/netlist/channel.spice
 .include $ROOT/benches/harness.inc
-.param q1=20p cstrip=40p tev=0.15u
+.param q1=20p cstrip=40p tev=0.4u
 .csparam tend={tev+5.1u}
 
 .option method=gear
 .control
 save v(csp_out) v(event)
-* the run ends 0.1 us past the return row's 5 us, and its steps may grow to 10 ns once csp_out settles
-tran 2n $&tend 0 10n
+* the run ends 0.1 us past the return row's 5 us. With the event at 0.15 us it stopped with a time
+* step too small at ss_cold 3.5 us after the event, at a largest step of 2 and of 10 ns alike.
+tran 2n $&tend
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)

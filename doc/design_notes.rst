@@ -504,6 +504,12 @@ then stopped with a time step too small at about 1.2 us, during the neighbours' 
 keeps the 2 ns step, see above). The row xtalk_resets stays in signoff/pending with these two attempts
 recorded.
 
+**recovery_40p at ss_cold with C_S.** With its event at 0.15 us and a largest step of 10 ns, the
+40 pF return run stopped at ss_cold with a time step too small on ibias, 3.5 us after the event, in the
+first CI run of the channel with C_S. It stopped at the same point with the 2 ns step. A largest step of
+1 ns, reltol=1e-5, or the event at 0.4 us, where it started before, each passed with the same return to
+1 ns (3.569 us). The bench starts its event at 0.4 us again, the cheapest of the three (205 s).
+
 Model and calibration logic
 ---------------------------
 

@@ -4,6 +4,8 @@
 * the idle operating point holds to nanovolts, so the events start at 50 ns
 .param tev=50n q_mid=20p
 .csparam half={vdd/2}
+* runs stop once the strobe is near avdd, so that its crossing of half lies inside the data
+.csparam near_top={0.9*vdd}
 .csparam half_dig={vdd_dig/2}
 .csparam tbase={tev-2n}
 .csparam tstart={tev}
@@ -17,7 +19,7 @@ foreach strip 10p 40p
   * the stop needs its node saved, and delete all clears the saves with the stop
   save v(in_mid) v(xmid.strobe) v(csp_out_left) v(csp_out_right) v(busy_left) v(busy_right)
   save v(xleft.rst) v(xright.rst) v(xleft.strobe) v(xright.strobe)
-  stop when v(xmid.strobe) > $&half
+  stop when v(xmid.strobe) > $&near_top
   * a 10 ns largest step stalls at ss_cold (timestep too small), so the step stays at 2 ns
   tran 2n 6u
   delete all

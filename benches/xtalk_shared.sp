@@ -4,6 +4,8 @@
 * the idle operating point holds to nanovolts, so the events start at 50 ns
 .param tev=50n q_left=10p
 .csparam half={vdd/2}
+* runs stop once the strobe is near avdd, so that its crossing of half lies inside the data
+.csparam near_top={0.9*vdd}
 .csparam tbase={tev-2n}
 
 .option method=gear
@@ -11,7 +13,7 @@
 * 10 pC on the left strip alone
 * the stop needs its node saved, and a 10 ns largest step stalls at ss_cold
 save v(aux_out_left) v(xleft.strobe)
-stop when v(xleft.strobe) > $&half
+stop when v(xleft.strobe) > $&near_top
 tran 2n 4u
 delete all
 meas tran alone_base find v(aux_out_left) at=$&tbase
@@ -25,7 +27,7 @@ set ft_alone = "$&ft_alone_v"
 alterparam q_mid = 20p
 reset
 save v(aux_out_left) v(xleft.strobe)
-stop when v(xleft.strobe) > $&half
+stop when v(xleft.strobe) > $&near_top
 tran 2n 4u
 delete all
 meas tran shared_base find v(aux_out_left) at=$&tbase

@@ -510,6 +510,139 @@ first CI run of the channel with C_S. It stopped at the same point with the 2 ns
 1 ns, reltol=1e-5, or the event at 0.4 us, where it started before, each passed with the same return to
 1 ns (3.569 us). The bench starts its event at 0.4 us again, the cheapest of the three (205 s).
 
+Bench run time
+--------------
+
+The benches were cut to the channel time that their figures need (events from the operating point at
+0.15 us, runs stopped at their figure, one operating point at rest seeding every later run of a command
+bench, only the measured nodes saved). The table gives the wall time in seconds of `signoff sim` of one
+bench at one corner, on a machine shared with other simulations (load 5 to 19). The before runs were made
+on commit 0337a26, benches and circuits. The after runs used the benches of this work, the tt runs on the
+earlier circuits and most ss_cold and ff_hot runs on the circuits with C_S, as the work went on, so the
+table compares the benches only to within the spread of a shared machine (up to 25% between two runs of
+one deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, before and after
+     - ss_cold, before and after
+     - ff_hot, before and after
+   * - csp_linearity
+     - 251, 126
+     - 328, 182
+     - 225, 269
+   * - function
+     - 70, 69
+     - 70, 102
+     - 73, 98
+   * - inl
+     - 562, 305
+     - 562, 538
+     - 507, 445
+   * - model
+     - 223, 196
+     - 259, 189
+     - 223, 201
+   * - recovery_40p
+     - 105, 64
+     - 116, 104
+     - 100, 86
+   * - rejection
+     - 253, 158
+     - 342, 264
+     - 431, 306
+   * - rejection_40p
+     - 465, 418
+     - not measured before, 321
+     - not measured before, 290
+
+In CI run 1 (commit 4869357) every bench ran at once on the 8 cores with other simulations beside it, so
+each run took two to three times its time alone. Its runs took, in seconds at tt, ss_cold and ff_hot:
+inl 1401, 1590, 1343; rejection 1141, 1170, 1033 (samples 828 to 1123); xtalk 1321, 1281, 1201;
+xtalk_shared 932, 894, 948; rejection_40p 863, 742, 624; model 484, 501, 453; recovery_rate 455, 465,
+482; recovery 433, 421, 448 (samples 388 to 424); csp_linearity 316, 321, 291; function 277, 270, 287;
+startup 255, 263, 261; enc 192, 190, 161; flow 370; logic 176; the other benches under 150. The channel's
+sign-off took 5411 s and the whole of .ci/run 5743 s, against the 1,500 s aim, which is not met. The
+three-channel benches, inl (seven events in one process) and rejection with its samples are the longest
+runs.
+
+Bench run time: failures and surprises
+--------------------------------------
+
+Each entry records what was met while the channel's benches were cut down to the channel time that
+their figures need, its cause and what was done.
+
+**Operating point of every run.** The operating point of the whole channel converges only by dynamic
+gmin stepping, 3075 iterations or 11 to 20 s, which is as much as the first 0.4 us of a 10 pC event.
+Every transient pays it again: in one ngspice process a second ``op`` took the same 3075 iterations,
+and so does every ``reset`` and ``tran`` of a deck's loop. ``gminfactor`` of 3 or 100 brought it to
+about 2000 iterations, ``gminsteps=20`` and source stepping failed, and ``itl1=1000`` only added the
+failed direct iterations. A run that starts from the node voltages of the channel at rest, given as
+``.nodeset`` lines, converges in about 20 iterations. The command benches (rejection, rejection_40p,
+model) now make one operating point at rest and seed every later run with it, including the chain run
+and the walk of the parameter set, which used to make their own. csp_linearity became a command bench
+for the same reason (benches/channel_runs.py runs its deck after one operating point at rest). inl
+stays a deck with seven operating points, because the datasheet's plotting script reads the log of
+its post script, which a command bench does not have.
+
+**The channel at rest.** Over 0.6 us of a quiet run from the operating point, csp_out moved by 10 nV and
+aux_out by 0.1 nV at tt, and over 1.3 us with a 40 pF strip no node moved by more than 0.2 uV. Events
+now start at 0.15 us and baselines at 0.05 us, where they started at 0.4 and 0.3 us.
+
+**Where an event run spends its time.** A 10 pC event run at tt took 6622 iterations to its read strobe:
+100 before the event, 1715 in the 50 ns of the event and the start of the reset, 2400 in the 1.1 us of
+the reset ramp, 775 in the slow end and 900 in the 0.5 us to the strobe. The run now ends at the strobe
+(``stop when v(xchan.strobe) > trip``). A maximum step of 5 ns in place of 2 ns saved only 18% of the
+iterations of the function bench and made its C_AUX test structure read 0.25% low, because the
+trapezoidal integral of its 10 ns ramp current was sampled coarsely (ft_error_pct 0.406% in place of
+0.168%). Event runs keep the 2 ns maximum step. recovery_40p, whose last 2 us are settling, takes 10 ns
+and gave the same return to 0.1 ns.
+
+**stop and resume in batch runs.** ``stop when`` takes a number or a node on its right side. A node
+must be saved, otherwise every time point prints "no such node" and the run goes on to its end, and a
+vector or .csparam is not accepted. ``reset`` clears the breakpoints, so a loop sets them after it.
+After a stop, ``delete all``, a new ``stop when`` and ``resume`` go on in the same transient, which the
+function bench uses to run on to 0.1 us past the closing of SW_AUX. With KLU as the solver (8% less
+time per iteration) ``resume`` did not continue the transient, so the benches keep Sparse.
+
+**Larger steps at power-up.** startup and power with a maximum step of 50 or 100 ns stopped with
+"timestep too small" on ibias at 4.3 us of the supply ramp at tt. Both keep 10 ns.
+
+**Sink states in fewer runs.** Three ways to make the 20 sink-state operating points in one process were
+tried and dropped. ``alter`` of the trim sources and ``op`` for each state, with the nodes of code 8 as
+nodesets, converged in about a second for codes 0 to 6 and took about a minute for code 7. A dc sweep
+through the states (the trim pins or the level shifters' outputs forced by B sources along the sweep)
+needed gmin stepping at 8 points in the first 90 s. A walk that holds each state for 1 us with a 50 ns
+maximum step settled the on states to within 1e-5 of the operating points, but left 0.35 to 0.7 nA on
+the off states, above the 0.1 nA to which the two off states must agree. The walk and the operating
+points seeded from its node voltages stay. The walk now starts from the nodes at rest, without gmin
+stepping.
+
+**Hold bisection timeline.** A run with every phase of the bisection cut to about 40 ns never saw a
+decision. The StrongARM decides 70 to 80 ns after the compare edge when the difference is near the
+offset, so the read stays 100 ns after the compare edge. Both capacitors now track the calibration's
+level from the operating point on, which removes the first sampling edge and the level's ramp (about
+330 of the 2381 iterations of a step), and the seven steps run in one process with ``alter`` of the
+level source in place of ``alterparam`` and ``reset``. The decisions were the same at tt (the flip
+between -78 uV and 0).
+
+**Numerical spread of a flat-top.** The flat-top of one event depends on the time grid at the 0.03 to 0.1%
+level, at reltol=1e-4. The 10 pC event alone at code 8 and ff_hot gave 0.788361 V with the event at 0.15,
+0.2, 0.5 and 1.0 us, and 0.788600 V at 0.25 to 0.4 us, with nothing else changed and the channel at rest
+before it. With a 40 pF strip at tt the same event gave 0.710448 V at 0.15 and 0.6 us and 0.711277 V at
+1.3 us, and with reltol=1e-5 0.710475 and 0.710581 V. The rejection figures move with it: at ff_hot the
+10 pF trimmed rejection came to 97.84% where the old bench gave 98.13%, and the 40 pF null moved from
+code 8.4 to 6.5, with the baseline runs equal to 1 uV in both versions and the events alone 0.24 mV
+(10 pF, ff_hot) and 0.83 mV (40 pF, tt) lower. The same moves come from the old benches when only the
+time of their event is changed. INL's heights at 14 to 20 pC moved by up to 1.1 mV at ff_hot for the
+same reason.
+
+**Run time under load.** The machine was shared with other simulations, and the wall time of one deck
+varied by up to 25% between runs (csp_linearity at tt: 126 and 153 s for nearly the same deck). User
+time grows with the load as well. Iteration counts do not, and were used to compare versions.
+
 Model and calibration logic
 ---------------------------
 

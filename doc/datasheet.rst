@@ -222,11 +222,13 @@ trimmed as the row sees them.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit 0d6e221
-(the run of 3dc064f, from which the curves are drawn, gave every figure the same),
-with the core extracted from its layout and the other cells simulated from their schematics, except where
-the source column says otherwise. The logic's figures do not depend on a process corner and stand under
-tt.
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit 4869357
+(CI run 1), with the core extracted from its layout and the other cells simulated from their schematics,
+except where the source column says otherwise. The return with a 40 pF strip at ss_cold and the
+neighbour's flat-top at ff_hot come from `signoff sim` of the benches as changed after that run, whose
+runs there had stopped (README, Results). The neighbours of a 40 pF strip reset, which signoff/pending
+lists. The logic's figures do not depend on a process corner and stand under tt. The curves below were
+drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -242,81 +244,111 @@ tt.
      - 
      - 0.711 V
      - 0.646 V
-     - 0.789 V
+     - 0.790 V
      - transistors, core extracted
    * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
      - at most 10%
-     - 0.17%
-     - 0.47%
-     - 0.18%
+     - 0.12%
+     - 0.45%
+     - 0.07%
      - transistors, core extracted
    * - INL, 2 to 20 pC
      - at most 1% FS
-     - 0.042%
-     - 0.032%
-     - 0.081%
+     - 0.037%
+     - 0.028%
+     - 0.059%
      - transistors, core extracted
    * - Rejection of 1 pC under 10 pC, at the model's code
      - at least 95%
-     - 99.08%
-     - 99.13%
-     - 98.13%
+     - 98.58%
+     - 99.59%
+     - 97.79%
      - transistors at the model's code
    * - Rejection under mismatch, 10 samples
      - at least 95%
-     - 98.85 to 99.74%
+     - 97.84 to 99.63%
      - 
      - 
      - transistors at each sample's model code
    * - Rejection at code 8
      - printed
-     - 99.08%
-     - 99.13%
-     - 97.04%
+     - 96.43%
+     - 98.30%
+     - 94.51%
      - transistors, core extracted
+   * - Rejection on aux_out's level above its quiet value
+     - printed
+     - 99.64%
+     - 99.83%
+     - 99.76%
+     - transistors at the model's code
    * - CSP gain nonlinearity, 0 to 0.8 pC
      - at most 1%
-     - 0.105%
-     - 0.072%
-     - 0.084%
+     - 0.234%
+     - 0.327%
+     - 0.363%
      - transistors, core extracted
-   * - ENC, 10 pF, CR-RC2 1 us (estimate from .noise)
+   * - ENC, 10 pF, CR-RC2 with 1 us
      - at most 1000 e
-     - 675 e
-     - 548 e
-     - 858 e
-     - transistors, .noise
-   * - Return within 10 mV after 20 pC
+     - 661 e
+     - 534 e
+     - 850 e
+     - transistors, .noise estimate
+   * - Return after 20 pC
      - at most 5 us
      - 3.52 us
-     - 3.58 us
+     - 3.57 us
      - 3.43 us
      - transistors, core extracted
    * - Return under mismatch, 10 samples
      - at most 5 us
-     - 3.48 to 3.63 us
+     - 3.46 to 3.57 us
      - 
      - 
      - transistors, core extracted
    * - Return after 20 pC, 40 pF strip
      - at most 5 us
-     - 3.51 us
-     - 3.56 us
+     - 3.50 us
+     - 3.57 us
+     - 3.44 us
+     - transistors, core extracted
+   * - Return of 20 pC 10 us after 20 pC
+     - at most 5 us
+     - 3.52 us
+     - 3.58 us
      - 3.43 us
+     - transistors, core extracted
+   * - Flat-top of 20 pC 10 us after 20 pC, against the first
+     - at most 0.2%
+     - 0.007%
+     - 0.003%
+     - 0.006%
+     - transistors, core extracted
+   * - Input from 100 ns after a 20 pC event's start to the reset's end
+     - at most 20 mV
+     - 6.3 mV
+     - 5.3 mV
+     - 8.1 mV
      - transistors, core extracted
    * - CSP phase margin, 40 pF
      - at least 55 deg
-     - 74.4 deg
-     - 75.0 deg
-     - 74.6 deg
+     - 72.5 deg
+     - 73.3 deg
+     - 72.6 deg
      - transistors, loop gain
    * - CSP phase margin, 10 pF
      - at least 45 deg
-     - 58.2 deg
-     - 58.7 deg
-     - 57.6 deg
+     - 54.4 deg
+     - 54.0 deg
+     - 54.4 deg
      - transistors, loop gain
-   * - Integrator phase margin
+   * - CSP phase margin with C_S held, worse of 10 and 40 pF
+     - at least 45 deg
+     - 64.3 deg
+     - 63.4 deg
+     - 65.5 deg
+     - transistors, loop gain
+   * - Integrator phase margin, worse of SW_AUX open and closed
      - at least 45 deg
      - 59.3 deg
      - 63.5 deg
@@ -324,27 +356,27 @@ tt.
      - transistors, loop gain
    * - Supply power, idle
      - at most 6 mW
-     - 4.44 mW
+     - 5.36 mW
      - 
      - 
      - transistors, transient
    * - Idle after the supply ramp
      - at most 50 us
-     - 0.05 us
-     - 0.04 us
-     - 0.11 us
+     - 9.2 us
+     - 17.1 us
+     - 3.7 us
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 1 us old, own search
      - at least 95%
-     - 99.65%
-     - 99.49%
-     - 99.81%
+     - 99.77%
+     - 99.92%
+     - 99.82%
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 0.1 us old
      - 95% (stretch)
-     - 99.06%
-     - 97.39%
-     - 99.96%
+     - 99.05%
+     - 97.28%
+     - 99.12%
      - transistors, core extracted
    * - busy pulses per event
      - exactly 1
@@ -358,6 +390,18 @@ tt.
      - 2.39 V
      - 3.03 V
      - transistors, core extracted
+   * - Neighbours' resets and strobes, 20 pC on the middle strip, 10 and 40 pF
+     - 0
+     - 0 and 4
+     - 0 and 4
+     - 0 and 4
+     - array strip model, three channels
+   * - Neighbour's flat-top for 10 pC beside 20 pC, 10 pF
+     - at most 1%
+     - 0.027%
+     - 0.022%
+     - SHFF
+     - array strip model, three channels
    * - Held flat-top drift over 120 us
      - at most 0.2 mV
      - 0.0033 mV
@@ -384,15 +428,15 @@ tt.
      - core extracted alone
    * - Model flat-top at 10 pC
      - 
-     - 0.707 V
+     - 0.708 V
      - 0.644 V
-     - 0.784 V
+     - 0.786 V
      - model, parameters from the channel
    * - Model against transistors at 10 pC
      - at most 2%
-     - 0.55%
-     - 0.40%
-     - 0.54%
+     - 0.44%
+     - 0.32%
+     - 0.45%
      - model and transistors
    * - Calibration bench failures
      - 0
@@ -431,10 +475,10 @@ tt.
      - 
      - layout
 
-The calibration search on the model ends at codes 8, 8 and 7 at tt, ss_cold and ff_hot, where the
-channel's own null of the 10 pC Q0 term lies at 7.1, 8.9 and 5.3, and at codes 5 to 10 over the mismatch
-samples, each within 1.2 codes of its sample's null. In the flow of the same CI run the synthesised logic
-holds 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
+The calibration search on the model ends at codes 6, 6 and 5 at tt, ss_cold and ff_hot, where the
+channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0, and at codes 3 to 8 over the mismatch
+samples, about 2 codes above each sample's null. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
+synthesised logic held 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
 
 Model
 -----

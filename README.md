@@ -115,7 +115,11 @@ against its 10 pC alone, at 10 pF.
 
 All figures come from the signoff run of .ci/run on a clean clone of commit 4869357 (CI run 1), with the
 core extracted from its layout and every other cell simulated from its schematic. The commits after it
-change the documents and recovery_40p's step limit (see below). The corners are the specification's
+change the documents, start recovery_40p's event at 0.4 us (with its 0.15 us start the ss_cold run
+stopped with a time step too small, so return_40p at ss_cold comes from `signoff sim` of the changed
+bench), and stop the three-channel benches once the strobe is near avdd (with the stop at half of avdd
+xtalk_shared's run at ff_hot lost the flat-top at its strobe; its ff_hot figure comes from `signoff sim`
+of the changed bench). The corners are the specification's
 conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own. The model rows compare
 the real-number model with the transistors, and the logic and flow rows come from Icarus and the stock
@@ -143,7 +147,7 @@ OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
 | flow_slack_slow, 5% derate | at least 0 ns | 0.373 ns |  |  | met |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
-| return_40p, 40 pF strip (project) | at most 5 us | 3.50 us | R40SS | 3.44 us | met |
+| return_40p, 40 pF strip (project) | at most 5 us | 3.50 us | 3.57 us | 3.44 us | met |
 | rejection_40p, baseline 1 us old (project) | at least 95% | 99.77% | 99.92% | 99.82% | met |
 | rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.05% | 97.28% | 99.12% | met |
 | input_stress (project) | at most 3.6 V | 2.71 V | 2.39 V | 3.03 V | met |
@@ -154,11 +158,11 @@ OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
 | csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 64.3 deg | 63.4 deg | 65.5 deg | met |
 | return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
 | return_rate_flat_top, against the first (project) | at most 0.2% | 0.007% | 0.003% | 0.006% | met |
-| xtalk_resets, neighbours of 20 pC, 10 and 40 pF (project) | 0 | XTT | XTSS | XTFF | XTSTATUS |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | SHTT | SHSS | SHFF | met |
+| xtalk_resets, neighbours of 20 pC, 10 and 40 pF (project) | 0 | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | unmet at 40 pF, pending |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.027% | 0.022% | SHFF | met |
 | rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.84% to 99.63% | | | met |
 | return_mismatch, 10 samples | at most 5 us | 3.46 us to 3.57 us | | | met |
-| core_trim, extracted core alone | at most 0.6% | CTT | CTSS | CTFF | met |
+| core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
 The channel's configuration ends in SIGNOFF OPEN, because the row xtalk_resets and the items in
@@ -225,9 +229,12 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-That .ci/run took 2878 s on 8 cores with nothing else running, against the specification's aim of 30
-minutes (the run of 3dc064f took 3095 s while a datasheet run shared the machine). The rejection bench
-now makes the model's block runs at each corner and mismatch sample (about 2.5 minutes each), the model
-bench makes them again at each corner, and the stock flow takes about 5 minutes. On a 2-core machine the
-same run would pass CI's 120-minute limit, so the block runs and the 40 pF bench's own trim search are
-the places to cut before the project moves to a smaller machine.
+CI run 1 (a clean clone of commit 4869357) took 5743 s, 5411 s of it the channel's sign-off, on 8 cores
+that other simulations shared at the time (load about 15), so each run took two to three times its time
+alone. That misses the aim of 1,500 s on 8 cores with nothing else running, and it has not been measured
+on a quiet machine. Every bench now starts its events from the operating point at rest and stops at its
+figure, and the command benches seed every run from one operating point (doc/design_notes.rst gives each
+bench's time before and after). The longest runs are the three-channel benches (xtalk and xtalk_shared,
+900 to 1300 s each in that run), inl (seven events in one process, 1340 to 1590 s) and rejection with its
+ten samples (830 to 1170 s each). These are the places to cut next, by splitting inl and the two strip
+capacitances of xtalk into runs of their own and by sharing the rejection samples' block runs.

@@ -56,20 +56,17 @@ def write_pair(path, first, second, back):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_return_of_the_second_event(tmp_path, monkeypatch, capsys):
-    write_pair(tmp_path / "rate.txt", 1e-6, 5e-6, 6.5e-6)
+@pytest.mark.parametrize("first, second, back, expected", [
+    (1e-6, 5e-6, 6.5e-6, 1.5),
+    # the first event's excursion, 1.4 us before the second's end, must not count
+    (1e-6, 2e-6, 2.4e-6, 0.4),
+])
+def test_return_of_the_second_event(tmp_path, monkeypatch, capsys, first, second, back, expected):
+    write_pair(tmp_path / "rate.txt", first, second, back)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "rate"]) == 0
     value = float(capsys.readouterr().out.split("=")[1])
-    assert value == pytest.approx(1.5, abs=0.11)
-
-
-def test_return_of_the_second_event_ignores_the_first(tmp_path, monkeypatch, capsys):
-    write_pair(tmp_path / "rate.txt", 1e-6, 2e-6, 2.4e-6)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "rate"]) == 0
-    value = float(capsys.readouterr().out.split("=")[1])
-    assert value == pytest.approx(0.4, abs=0.11)
+    assert value == pytest.approx(expected, abs=0.11)
 
 
 def test_return_of_the_second_event_needs_its_marker(tmp_path, monkeypatch):

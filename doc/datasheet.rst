@@ -556,7 +556,7 @@ Outside CI, `make model-linearity` sweeps the flat-top from 2 to 20 pC in 0.25 p
 `make model-calibration` records a whole calibration with the sweep of every code, both on
 tests/cases/model_typical.txt.
 
-.. list-table:: Records on the model (make targets on commit 3dc064f, parameter sets from tests/cases)
+.. list-table:: Records on the model (make targets on commit 3dc064f, with that commit's parameter sets from tests/cases, before C_S; not remade)
    :header-rows: 1
 
    * - Parameter set

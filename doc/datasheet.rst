@@ -400,7 +400,7 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - at most 1%
      - 0.027%
      - 0.022%
-     - SHFF
+     - 0.057%
      - array strip model, three channels
    * - Held flat-top drift over 120 us
      - at most 0.2 mV

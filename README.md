@@ -159,7 +159,7 @@ OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
 | return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
 | return_rate_flat_top, against the first (project) | at most 0.2% | 0.007% | 0.003% | 0.006% | met |
 | xtalk_resets, neighbours of 20 pC, 10 and 40 pF (project) | 0 | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | unmet at 40 pF, pending |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.027% | 0.022% | SHFF | met |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.027% | 0.022% | 0.057% | met |
 | rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.84% to 99.63% | | | met |
 | return_mismatch, 10 samples | at most 5 us | 3.46 us to 3.57 us | | | met |
 | core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |

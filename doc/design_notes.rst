@@ -516,11 +516,11 @@ Bench run time
 The benches were cut to the channel time that their figures need (events from the operating point at
 0.15 us, runs stopped at their figure, one operating point at rest seeding every later run of a command
 bench, only the measured nodes saved). The table gives the wall time in seconds of `signoff sim` of one
-bench at one corner, on a machine shared with other simulations (load 5 to 19). The before runs were made
-on commit 0337a26, benches and circuits. The after runs used the benches of this work, the tt runs on the
-earlier circuits and most ss_cold and ff_hot runs on the circuits with C_S, as the work went on, so the
-table compares the benches only to within the spread of a shared machine (up to 25% between two runs of
-one deck).
+bench at one corner, on a machine shared with other simulations (load 5 to 19). Both were made on the channel without C_S:
+before on commit 0337a26, after on commit 7e3e054, which changes the benches alone. The table compares
+the benches only to within the spread of a shared machine (up to 25% between two runs of one deck). The
+after CPU time of the changed benches at all corners came to 6134 s against 8748 s before, and one
+rejection mismatch sample took 53,149 ngspice iterations against 69,109.
 
 .. list-table::
    :header-rows: 1

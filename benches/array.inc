@@ -6,8 +6,10 @@
 * bias, calibration input at rest, digital inputs and loads of one channel
 .subckt channel_surroundings dvdd ibias cal_in trim0 trim1 trim2 trim3 hold_en cmp_en
 + csp_out aux_out cmp_out busy
-ibias 0 ibias 10u
-rbias ibias 0 1meg
+* 10 uA with 1 Mohm in parallel, written as 10 V behind 1 Mohm: with the ideal current source
+* ngspice stopped with a time step too small at ibias where ctrl's edges kick the gate line
+vbias bias_src 0 10
+rbias bias_src ibias 1meg
 vcal pulser 0 0
 rcal pulser cal_in 50
 vtrim0 trim0_src 0 {vdd_dig*b0}

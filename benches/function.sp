@@ -6,24 +6,27 @@
 * C_AUX test structure, same units as the integrator's
 .param caux_w=96.5u caux_l=96.5u
 .csparam caux_units=1
+.csparam test_charge={ctest}
 .csparam half={vdd/2}
 .csparam half_dig={vdd_dig/2}
 .csparam tbase={tev-2n}
 .csparam tstart={tev}
-vcref cref 0 pwl(0 0 10n 1)
+* a known charge, 2 pC, on the test structure gives its capacitance
+.param ctest=2p
+icref 0 cref pwl(0 0 10n 0 60n {2*ctest/100n} 110n 0)
 xcref cref 0 cap_cmim w={caux_w} l={caux_l}
 vtrip trip 0 {0.75*vdd}
 
-.option method=gear
+.option method=gear reltol=2e-4
 .control
-save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) i(vcref) v(trip)
+save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) v(cref) v(trip)
 stop when v(xchan.strobe) > trip
-tran 2n 3.2u
-meas tran cunit integ i(vcref) from=0 to=20n
+tran 5n 3.2u
+meas tran vtest find v(cref) at=tbase
 meas tran vbase find v(aux_out) at=tbase
 meas tran tstrobe when v(xchan.strobe)=half rise=1
 meas tran vtop find v(aux_out) at=tstrobe
-let caux = -cunit*caux_units
+let caux = test_charge/vtest*caux_units
 let caux_pf = caux*1e12
 let ideal = 10p/caux
 let height = vtop - vbase

@@ -16,8 +16,10 @@ xchan avdd 0 dvdd ibias in cal_in csp_out aux_out trim0 trim1 trim2 trim3
 * supplies and bias
 vavdd avdd 0 pwl(0 {vdd*(1-from_zero)} {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 {vdd_dig*(1-from_zero)} {tramp} {vdd_dig})
-ibias 0 ibias 10u
-rbias ibias 0 1meg
+* 10 uA with 1 Mohm in parallel, written as 10 V behind 1 Mohm: with the ideal current source
+* ngspice stopped with a time step too small at ibias where ctrl's edges kick the gate line
+vbias bias_src 0 10
+rbias bias_src ibias 1meg
 
 * strip with its signal and baseline triangles
 rstrip in det 20

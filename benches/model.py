@@ -9,7 +9,7 @@ from measure.rejection import agreement_pct, closest_null, leak_pct, slope_per_p
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
-from parameters import measure_parameters, rest, write_parameters  # noqa: E402
+from parameters import OPTIONS, measure_parameters, rest, write_parameters  # noqa: E402
 
 EVENT_PC = 10.0
 UNTRIMMED = 8
@@ -25,11 +25,11 @@ def transistors(seed):
 .param code={UNTRIMMED} q1={EVENT_PC}p tev={EVENT_TIME:.6g}
 {seed}vtrip trip 0 {{0.75*vdd}}
 .csparam half={{vdd/2}}
-.option method=gear
+{OPTIONS}
 .control
 save v(aux_out) v(xchan.strobe) v(trip)
 stop when v(xchan.strobe) > trip
-tran 2n {EVENT_TIME + 2.5e-6:.6g}
+tran 5n {EVENT_TIME + 2.5e-6:.6g}
 meas tran vbase find v(aux_out) at={EVENT_TIME - 2e-9:.6g}
 meas tran tstrobe when v(xchan.strobe)=half rise=1
 meas tran vtop find v(aux_out) at=tstrobe

@@ -1,4 +1,3 @@
-import bisect
 import os
 import re
 import sys
@@ -8,51 +7,70 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.parameters import (CODES, NAMES, capacitance, common_current, coupled_capacitance,  # noqa: E402
-                                decay, decaying_step, decision, elmore_delay, flip_point,
-                                format_parameters, mean_and_spread, sink_current, value_at)
+from measure.parameters import (NAMES, binary_weighted, capacitance, common_current,  # noqa: E402
+                                coupled_capacitance, decay, decaying_step, decision, elmore_delay, flip_point,
+                                format_parameters, mean_and_spread, nodes_at_code, settled_current, sink_current,
+                                value_at)
 from measure.waves import MeasureError, column, read_table  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 
 UNTRIMMED = 8
 
-# chain run: SW_AUX opens, a test charge leaves sum, then the strip event and the calibration step
-SWITCH_OPEN = 20e-9
+# accuracy of the parameter runs, the same as the event benches'; a largest step of 5 ns leaves the
+# edges to the truncation error control
+OPTIONS = ".option method=gear reltol=2e-4"
+
+# chain and clamp run: SW_AUX opens, a test charge leaves sum, then the strip event, the calibration
+# step and last a 20 pC event that the clamp holds, read while C_S holds its charge
+SWITCH_OPEN = 10e-9
 AUX_CHARGE = 1e-12
-AUX_PULSE = (100e-9, 200e-9)
+AUX_PULSE = (80e-9, 130e-9)
 STRIP_CHARGE = 0.5e-12
-STRIP_TIME = 450e-9
+STRIP_TIME = 220e-9
 STRIP_CENTROID = STRIP_TIME + 25e-9
 STRIP_READS = (STRIP_TIME + 100e-9, STRIP_TIME + 290e-9)
 CAL_TIME = STRIP_TIME + 300e-9
 CAL_STEP = 0.5
 CAL_READS = (CAL_TIME + 100e-9, CAL_TIME + 300e-9)
+CLAMP_EVENT = 20e-12
+CLAMP_START = CAL_READS[1] + 50e-9
+CLAMP_READ = CLAMP_START + 150e-9
 BEFORE = 5e-9
 EDGE = 1e-9
 AUX_READS = (AUX_PULSE[0] - BEFORE, STRIP_TIME - BEFORE)
+# test capacitors of C_S's drawn size and of one C_F unit take known charges, and their voltages give
+# C_S and the drawn C_F
+TEST_CHARGE = 1e-12
+UNIT_CHARGE = 0.1e-12
+TEST_PULSE = (20e-9, 120e-9)
+TEST_READ = 200e-9
+C_F_UNITS = 4
+C_F_UNIT = "w=12.9u l=12.9u"
 
-# sink runs. An operating point of the channel with the sink nodes forced does not converge directly
-# from another state's node voltages, so each state's operating point starts from those that a walk
-# through all states leaves. The walk's own currents are not used, because the sink bias settles
-# over hundreds of ns after a trim step.
-State = namedtuple("State", "name code enable slow time")
-WALK_START = 10e-9
-WALK_SETTLE = 90e-9
-WALK_STEP = 30e-9
-WALK_HOLD = 60e-9
+# sink states, visited in this order by one transient with the trim lines, sink_en and slow forced and
+# in and sum held at rest. The disabled states come first, so that no sink's turn-off tail reaches
+# them, and each state is held until the sink bias has settled from its step.
+Sink = namedtuple("Sink", "name code enable slow")
+SINK_STATES = (Sink("off_c8", 8, 0, 0), Sink("off_c0", 0, 0, 0), Sink("off_c15", 15, 0, 0),
+               Sink("slow_off", 15, 0, 1), Sink("slow_on", 15, 1, 1), Sink("on_c15", 15, 1, 0),
+               Sink("on_c8", 8, 1, 0), Sink("on_c4", 4, 1, 0), Sink("on_c2", 2, 1, 0), Sink("on_c1", 1, 1, 0),
+               Sink("on_c0", 0, 1, 0))
+SINK_HOLD = 1.5e-6
+SINK_EARLY = 2 / 3
+SETTLED = 0.2e-9
 OFF_AGREEMENT = 0.1e-9
+# the trim units sit in parallel on one cascode node, so code 15 must be the sum of the single bits
+SUPERPOSITION = 1e-9
 
-# hold runs at the calibration's level. Both capacitors track it from the operating point on, so the
-# first edge of a run is the first one held.
+# hold runs at the calibration's level: both held nodes forced, the comparator clocked once a run
 CALIBRATION_CHARGE = 2e-12
-SEARCH_SPAN = 5e-3
-SEARCH_STEPS = 7
-HOLD_FIRST = 30e-9
-HOLD_MOVE = 60e-9
-HOLD_SECOND = 160e-9
-HOLD_FIRE = 190e-9
-HOLD_READ = 290e-9
+SEARCH_SPAN = 2.5e-3
+SEARCH_STEPS = 6
+COMPARE_EDGE = 5e-9
+HOLD_READ = COMPARE_EDGE + 100e-9
 HELD_STEP = 10e-3
+DROOP_STEP = (20e-9, 30e-9)
+DROOP_END = 100e-9
 
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
                      r"could not be simulated", re.MULTILINE)
@@ -93,6 +111,12 @@ def pwl(points):
             raise MeasureError("pwl times do not rise")
     return " ".join(f"{time:.9g} {value if isinstance(value, str) else format(value, '.6g')}"
                     for time, value in points)
+
+
+def triangle(charge, pulse):
+    """pwl points of a current triangle that carries charge over pulse (start, end)."""
+    start, end = pulse
+    return [(0.0, 0), (start, 0), ((start + end) / 2, 2 * charge / (end - start)), (end, 0)]
 
 
 def steps(start, changes, edge=EDGE):
@@ -138,25 +162,42 @@ print v_q v_in v_aux0 v_th1 v_th2 v_th3 v_floor
     return Rest(levels, nodes, nodesets(nodes, "parameters_rest.inc"))
 
 
+def seed_at_code(resting, code):
+    """Nodesets of the channel at rest with the trim pins at code, so that a run at another code than the
+    one at rest also starts without gmin stepping."""
+    if code == UNTRIMMED:
+        return resting.seed
+    nodes = nodes_at_code(resting.nodes, UNTRIMMED, code, float(environment("SIGNOFF_VDD")),
+                          float(environment("SIGNOFF_VDD_DIG")))
+    return nodesets(nodes, f"parameters_rest_c{code}.inc")
+
+
 def chain(seed):
-    """C_AUX, C_F, R_F, C_LPF, the chain's delay and C_CAL from one run."""
-    peak = 2 * AUX_CHARGE / (AUX_PULSE[1] - AUX_PULSE[0])
-    middle = sum(AUX_PULSE) / 2
-    stop = CAL_READS[1] + BEFORE
-    probes = "v(csp_out) v(xchan.lpf_end) v(aux_out) v(xchan.sum) v(cal_in)"
+    """C_AUX, C_F, R_F, C_LPF, the chain's delay, C_CAL, the clamp level, C_S and the far plate's room,
+    from one run."""
+    width, length = saturation_capacitor()
+    stop = CLAMP_READ + BEFORE
+    probes = ("v(csp_out) v(xchan.lpf_end) v(aux_out) v(xchan.sum) v(cal_in) v(xchan.xcsp.x) v(xchan.xcsp.fco) "
+              "v(csref) v(cfref)")
     # aux_rst starts at avdd, where ctrl holds it at rest
     switch = pwl(steps("{vdd}", [(SWITCH_OPEN, 0)]))
-    test_charge = pwl([(0.0, 0), (AUX_PULSE[0], 0), (middle, peak), (AUX_PULSE[1], 0)])
+    test_charge = pwl(triangle(AUX_CHARGE, AUX_PULSE))
+    events = pwl([(0.0, 0), (STRIP_TIME, 0), (STRIP_TIME + 25e-9, STRIP_CHARGE / 25e-9), (STRIP_TIME + 50e-9, 0),
+                  (CLAMP_START, 0), (CLAMP_START + 25e-9, CLAMP_EVENT / 25e-9), (CLAMP_START + 50e-9, 0)])
     body = harness(seed + f"""
-.param q1={STRIP_CHARGE:.6g} tev={STRIP_TIME:.6g}
 vfrst xchan.aux_rst 0 pwl({switch})
 iaux xchan.sum 0 pwl({test_charge})
-.option method=gear
+istrip 0 det pwl({events})
+icsref 0 csref pwl({pwl(triangle(TEST_CHARGE, TEST_PULSE))})
+xcsref csref 0 cap_cmim w={width} l={length}
+icfref 0 cfref pwl({pwl(triangle(UNIT_CHARGE, TEST_PULSE))})
+xcfref cfref 0 cap_cmim {C_F_UNIT}
+{OPTIONS}
 """) + f"""
 .control
 alter @vcal[pwl] = [ {pwl(steps(0.0, [(CAL_TIME, CAL_STEP)]))} ]
 save {probes}
-tran 0.5n {stop:.6g} 0 2n
+tran 0.5n {stop:.6g} 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata parameters_chain.txt {probes}
@@ -198,111 +239,119 @@ def chain_figures(table):
     cal_fall, _ = decaying_step(CAL_TIME + EDGE / 2, third, value_at(times, left, third),
                                 fourth, value_at(times, left, fourth))
     cal_rise = value_at(times, cal, third) - value_at(times, cal, CAL_TIME - BEFORE)
+
+    # the clamp: csp_out and fco while C_S holds the 20 pC event, and C_S from a test charge
+    c_s = capacitance(TEST_CHARGE, value_at(times, column(table, "v(csref)"), TEST_READ))
+    c_f_drawn = C_F_UNITS * capacitance(UNIT_CHARGE, value_at(times, column(table, "v(cfref)"), TEST_READ))
+    x_rest = value_at(times, column(table, "v(xchan.xcsp.x)"), CLAMP_START - 2e-9)
+    fco = value_at(times, column(table, "v(xchan.xcsp.fco)"), CLAMP_READ)
     return {"c_f": c_f, "r_f": tau / c_f, "c_aux": c_aux, "c_lpf": c_lpf, "chain_tau": chain_tau,
-            "c_cal": capacitance(c_f * cal_fall, cal_rise)}
+            "c_cal": capacitance(c_f * cal_fall, cal_rise), "v_clamp": value_at(times, csp, CLAMP_READ),
+            "c_s": c_s, "s_room": x_rest - fco, "c_f_drawn": c_f_drawn}
 
 
-def states():
-    """Sink states in the walk's order, each with the instant at which the walk leaves it."""
-    found = [State("off_c0", 0, 0, 0, 0.0), State("on_c0", 0, 1, 0, WALK_SETTLE)]
-    time = WALK_SETTLE
-    for code in CODES[1:]:
-        time += WALK_STEP
-        found.append(State(f"on_c{code}", code, 1, 0, time - EDGE))
-    last = CODES[-1]
-    found.append(State(f"off_c{last}", last, 0, 0, time + WALK_HOLD - EDGE))
-    found.append(State("slow_off", last, 0, 1, time + 2 * WALK_HOLD - EDGE))
-    found.append(State("slow_on", last, 1, 1, time + 3 * WALK_HOLD - EDGE))
-    return found
+def sink_sources():
+    """pwl sources that walk the sink states, and the instant at which each state ends."""
+    ends = [SINK_HOLD * (index + 1) for index in range(len(SINK_STATES))]
+    lines = []
+    for node, level in (("sink_en", lambda state: state.enable), ("slow", lambda state: state.slow),
+                        *((f"t{bit}", lambda state, bit=bit: (state.code >> bit) & 1) for bit in range(4))):
+        changes = [(end, f"{{vdd*{level(after)}}}") for end, before, after in zip(ends, SINK_STATES, SINK_STATES[1:])
+                   if level(after) != level(before)]
+        start = f"{{vdd*{level(SINK_STATES[0])}}}"
+        lines.append(f"vf{node} xchan.{node} 0 pwl({pwl(steps(start, changes))})")
+    return "\n".join(lines) + "\n", ends
 
 
-def forced_sinks(levels):
-    return f"""vfin in 0 {levels['v_in']:.10g}
+def sinks(levels, seed):
+    """Sink currents of every state, each read at the end of its hold once it has settled."""
+    sources, ends = sink_sources()
+    probes = "i(vfin) i(vfsum)"
+    body = harness(seed + f"""vfin in 0 {levels['v_in']:.10g}
 vfsum xchan.sum 0 {levels['v_aux0']:.10g}
-vfrst xchan.aux_rst 0 0
-"""
-
-
-def walk(resting):
-    """A transient through every sink state, which leaves each state's node voltages."""
-    levels, nodes, seed = resting
-    vdd_dig = float(environment("SIGNOFF_VDD_DIG"))
-    visited = states()
-    changes = {"en": [], "slow": [], **{bit: [] for bit in range(4)}}
-    for before, state in zip(visited, visited[1:]):
-        start = before.time + EDGE if before.time > 0 else WALK_START
-        if state.enable != before.enable:
-            changes["en"].append((start, f"{{vdd*{state.enable}}}"))
-        if state.slow != before.slow:
-            changes["slow"].append((start, f"{{vdd*{state.slow}}}"))
-        for bit in range(4):
-            level = (state.code >> bit) & 1
-            if level != (before.code >> bit) & 1:
-                changes[bit].append((start, vdd_dig * level))
-    stop = visited[-1].time + EDGE
-    probes = " ".join(f"v({node})" for node in nodes)
-    trims = "\n".join(f"alter @vtrim{bit}[pwl] = [ {pwl(steps(0.0, changes[bit]))} ]" for bit in range(4))
-    body = harness(".param code=0\n" + seed + forced_sinks(levels)
-                   + f"""vfslow xchan.slow 0 pwl({pwl(steps(0.0, changes['slow']))})
-vfen xchan.sink_en 0 pwl({pwl(steps(0.0, changes['en']))})
-.option method=gear
+vfaux_rst xchan.aux_rst 0 0
+{sources}{OPTIONS}
 """) + f"""
 .control
-{trims}
 save {probes}
-tran 0.5n {stop:.6g} 0 5n
+tran 1n {ends[-1]:.6g} 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata parameters_walk.txt {probes}
+wrdata parameters_sinks.txt {probes}
 .endc
 """
-    simulate("walk", body)
-    table = read_table(folder_file("parameters_walk.txt"))
+    simulate("sinks", body)
+    table = read_table(folder_file("parameters_sinks.txt"))
     times = column(table, "time")
-    if times[-1] < stop - EDGE:
+    if times[-1] < ends[-1] - EDGE:
         raise MeasureError("the walk through the sink states ended early")
-    waves = {node: column(table, f"v({node})") for node in nodes}
-    rows = {state.name: max(bisect.bisect_right(times, state.time) - 1, 0) for state in visited}
-    return {name: {node: wave[row] for node, wave in waves.items()} for name, row in rows.items()}
+    currents = {}
+    for state, end in zip(SINK_STATES, ends):
+        early = end - (1 - SINK_EARLY) * SINK_HOLD
+        late = end - 2 * EDGE
+        try:
+            currents[state.name] = tuple(
+                settled_current(value_at(times, column(table, probe), early),
+                                value_at(times, column(table, probe), late), SETTLED)
+                for probe in ("i(vfin)", "i(vfsum)"))
+        except MeasureError as error:
+            raise MeasureError(f"sink state {state.name}: {error}") from None
+    return currents
 
 
-def sink_state(levels, state, snapshot):
-    body = harness(f".param code={state.code}\n" + nodesets(snapshot, f"parameters_{state.name}.inc")
-                   + forced_sinks(levels) + f"vfslow xchan.slow 0 {{vdd*{state.slow}}}\n"
-                   + f"vfen xchan.sink_en 0 {{vdd*{state.enable}}}\n") + """
-.control
-op
-let i_in = i(vfin)
-let i_sum = i(vfsum)
-print i_in i_sum
-.endc
-"""
-    name, output = simulate(f"sink_{state.name}", body)
-    return figure(output, "i_in", name), figure(output, "i_sum", name)
+def sink_values(currents):
+    """I_res1, I_res2 at every code and both slow currents from the sink states' currents."""
+    off_in = common_current([currents[name][0] for name in ("off_c8", "off_c0", "off_c15")], OFF_AGREEMENT)
+    off_sum = common_current([currents[name][1] for name in ("off_c8", "off_c0", "off_c15")], OFF_AGREEMENT)
+    bits = {weight: sink_current(off_sum, currents[f"on_c{weight}"][1]) for weight in (1, 2, 4, 8)}
+    sink2 = binary_weighted(sink_current(off_sum, currents["on_c0"][1]), bits)
+    measured = sink_current(off_sum, currents["on_c15"][1])
+    if abs(sink2[15] - measured) > SUPERPOSITION:
+        raise MeasureError(f"I_res2 at code 15 is {measured * 1e9:.3f} nA, the single bits add to "
+                           f"{sink2[15] * 1e9:.3f} nA")
+    values = {f"i_res2_c{code}": current for code, current in sink2.items()}
+    sink1 = [sink_current(off_in, currents[f"on_c{code}"][0]) for code in (0, 1, 2, 4, 8, 15)]
+    values["i_res1"], values["i_res1_spread"] = mean_and_spread(sink1)
+    values["i_res1_slow"] = sink_current(currents["slow_off"][0], currents["slow_on"][0])
+    values["i_res2_slow"] = sink_current(currents["slow_off"][1], currents["slow_on"][1])
+    return values
 
 
 def hold(levels, seed, c_aux):
-    """Bisection of the second held level against the first, with cmp as the judge."""
+    """Hold 1's leakage and capacitance, then a bisection of the comparator's offset with both held
+    nodes forced at the calibration's level."""
     level = levels["v_aux0"] + CALIBRATION_CHARGE / c_aux
-    moves = pwl([(0.0, level), (HOLD_MOVE, level)])
+    supply = float(environment("SIGNOFF_VDD"))
+    droop_steps = pwl(steps(level, [(DROOP_STEP[0], level + HELD_STEP)], DROOP_STEP[1] - DROOP_STEP[0]))
     body = harness(seed + f"""
-vfaux aux_out 0 pwl({moves} {HOLD_MOVE + 10e-9:.6g} {level:.10g})
-vfs1 xchan.sample1 0 pwl(0 {{vdd}} {HOLD_FIRST:.6g} {{vdd}} {HOLD_FIRST + EDGE:.6g} 0)
-vfs2 xchan.sample2 0 pwl(0 {{vdd}} {HOLD_SECOND:.6g} {{vdd}} {HOLD_SECOND + EDGE:.6g} 0)
-vfcmp xchan.compare 0 pwl(0 0 {HOLD_FIRE:.6g} 0 {HOLD_FIRE + EDGE:.6g} {{vdd}})
+vfheld1 xchan.xhold.held1 0 pwl({droop_steps})
+vfheld2 xchan.xhold.held2 0 {level:.10g}
+vfs1 xchan.sample1 0 0
+vfs2 xchan.sample2 0 0
+vfcmp xchan.compare 0 pwl(0 0 1 0)
 .csparam half={{vdd/2}}
-.option method=gear
+{OPTIONS}
 """) + f"""
 .control
-save v(xchan.cmp) v(avdd)
+save v(xchan.cmp) v(avdd) i(vfheld1)
+op
+let leak = i(vfheld1)
+print leak
+tran 0.2n {DROOP_END:.6g} 0 1n
+meas tran drawn integ i(vfheld1) from={DROOP_STEP[0] - 10e-9:.6g} to={DROOP_END:.6g}
+let charge = -drawn
+print charge
+alter @vfheld1[pwl] = [ 0 {level:.10g} 1 {level:.10g} ]
+* the comparator stays in reset while the droop is read, then fires once in every step
+alter @vfcmp[pwl] = [ 0 0 {COMPARE_EDGE:.6g} 0 {COMPARE_EDGE + EDGE:.6g} {supply:.6g} ]
 set low = {-SEARCH_SPAN:g}
 set high = {SEARCH_SPAN:g}
 repeat {SEARCH_STEPS}
   let middle = ($low + $high)/2
   set middle = "$&middle"
   let second = {level:.10g} + middle
-  alter @vfaux[pwl] = [ {moves} {HOLD_MOVE + 10e-9:.6g} $&second ]
-  tran 1n {HOLD_READ + 2e-9:.6g} 0 5n
+  alter vfheld2 dc = $&second
+  tran 1n {HOLD_READ + 1e-9:.6g} 0 5n
   meas tran cmp_level find v(xchan.cmp) at={HOLD_READ:.6g}
   meas tran supply find v(avdd) at={HOLD_READ:.6g}
   echo "decision $middle $&cmp_level $&supply"
@@ -315,6 +364,9 @@ end
 .endc
 """
     name, output = simulate("hold", body)
+    c_hold = capacitance(figure(output, "charge", name), HELD_STEP)
+    # the source takes what leaks into the node, so a positive current is a rising held level
+    droop_rate = figure(output, "leak", name) / c_hold
     found = re.findall(r"^decision (\S+) (\S+) (\S+)\s*$", output, re.MULTILINE)
     if len(found) != SEARCH_STEPS:
         raise MeasureError(f"run {name}: {len(found)} decisions for {SEARCH_STEPS} steps")
@@ -322,37 +374,9 @@ end
         decisions = [(float(delta), decision(float(cmp), float(supply))) for delta, cmp, supply in found]
     except ValueError:
         raise MeasureError(f"run {name}: a decision is not a number") from None
-    return flip_point(decisions)
+    return flip_point(decisions), c_hold, droop_rate
 
 
-def droop(levels, seed, c_aux):
-    """Held capacitor 1 in hold at the calibration's level: its leakage, then its capacitance."""
-    level = levels["v_aux0"] + CALIBRATION_CHARGE / c_aux
-    body = harness(seed + f"""
-vfheld xchan.xhold.held1 0 pwl(0 {level:.10g} 20n {level:.10g} 30n {level + HELD_STEP:.10g})
-vfs1 xchan.sample1 0 0
-.option method=gear
-""") + """
-.control
-op
-let leak = i(vfheld)
-print leak
-tran 0.2n 100n 0 1n
-meas tran drawn integ i(vfheld) from=10n to=100n
-let charge = -drawn
-print charge
-.endc
-"""
-    name, output = simulate("droop", body)
-    c_hold = capacitance(figure(output, "charge", name), HELD_STEP)
-    # the source takes what leaks into the node, so a positive current is a rising held level
-    return c_hold, figure(output, "leak", name) / c_hold
-
-
-# clamp run: 20 pC, read while C_S holds charge, with a test capacitor of C_S's drawn size
-CLAMP_EVENT = 20e-12
-CLAMP_START = 150e-9
-CLAMP_READ = CLAMP_START + 150e-9
 CAPACITOR = re.compile(r"^XCS in fs cap_cmim w=(\S+) l=(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -368,30 +392,6 @@ def saturation_capacitor():
     return match.group(1), match.group(2)
 
 
-def clamp(seed):
-    """The clamp level, C_S and the far plate's room, from one 20 pC event."""
-    width, length = saturation_capacitor()
-    body = harness(seed + f"""
-.param q1={CLAMP_EVENT:.6g} tev={CLAMP_START:.6g}
-vcsref csref 0 pwl(0 0 5n 0 10n 1)
-xcsref csref 0 cap_cmim w={width} l={length}
-.option method=gear
-.control
-save v(csp_out) v(xchan.xcsp.x) v(xchan.xcsp.fco) i(vcsref)
-tran 1n {CLAMP_READ:.6g}
-meas tran charge integ i(vcsref) from=0 to={CLAMP_START:.6g}
-meas tran v_clamp find v(csp_out) at={CLAMP_READ:.6g}
-meas tran x_rest find v(xchan.xcsp.x) at={CLAMP_START - 2e-9:.6g}
-meas tran fco_clamp find v(xchan.xcsp.fco) at={CLAMP_READ:.6g}
-let c_s = -charge
-let s_room = x_rest - fco_clamp
-print v_clamp c_s s_room
-.endc
-""")
-    name, output = simulate("clamp", body)
-    return {key: figure(output, key, name) for key in ("v_clamp", "c_s", "s_room")}
-
-
 def measure_parameters(resting=None, workers=2):
     """The model's parameters from runs of the whole channel at this corner and sample. Every run
     after the one at rest starts from its node voltages."""
@@ -400,31 +400,11 @@ def measure_parameters(resting=None, workers=2):
     values = dict(levels)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         chained = pool.submit(chain, seed)
-        walked = pool.submit(walk, resting)
-        clamped = pool.submit(clamp, seed)
+        walked = pool.submit(sinks, levels, seed)
         values.update(chained.result())
-        values.update(clamped.result())
         held = pool.submit(hold, levels, seed, values["c_aux"])
-        drooped = pool.submit(droop, levels, seed, values["c_aux"])
-        snapshots = walked.result()
-        currents = {state.name: pool.submit(sink_state, levels, state, snapshots[state.name])
-                    for state in states()}
-        currents = {state: future.result() for state, future in currents.items()}
-        values["hold_offset"] = held.result()
-        values["c_hold"], values["hold_droop_rate"] = drooped.result()
-
-    # a disabled sink has every gate grounded whatever the code, so the off state is read at the
-    # two end codes only and must agree there
-    last = CODES[-1]
-    off_in = common_current([currents["off_c0"][0], currents[f"off_c{last}"][0]], OFF_AGREEMENT)
-    off_sum = common_current([currents["off_c0"][1], currents[f"off_c{last}"][1]], OFF_AGREEMENT)
-    sink1 = [sink_current(off_in, currents[f"on_c{code}"][0]) for code in CODES]
-    values["i_res1"], spread = mean_and_spread(sink1)
-    for code in CODES:
-        values[f"i_res2_c{code}"] = sink_current(off_sum, currents[f"on_c{code}"][1])
-    values["i_res1_slow"] = sink_current(currents["slow_off"][0], currents["slow_on"][0])
-    values["i_res2_slow"] = sink_current(currents["slow_off"][1], currents["slow_on"][1])
-    values["i_res1_spread"] = spread
+        values.update(sink_values(walked.result()))
+        values["hold_offset"], values["c_hold"], values["hold_droop_rate"] = held.result()
     return values
 
 

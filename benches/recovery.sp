@@ -1,21 +1,24 @@
-* recovery: return of csp_out after a 20 pC event, then a pile-up pair
+* recovery: return of csp_out after a 20 pC event
 .include $ROOT/netlist/channel.spice
 .include $ROOT/benches/harness.inc
-.param q1=20p qpile=0 tpile=1
-ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
+.param q1=20p tev=0.4u
 .csparam half={vdd/2}
+.csparam tbase={tev-2n}
+.csparam thold={tev+0.1u}
+* 0.1 us past the return row's 5 us
+.csparam tend={tev+5.1u}
 
-.option method=gear
+.option method=gear reltol=2e-4
 .control
-save v(csp_out) v(event) v(xchan.rst) v(xchan.strobe) v(aux_out) v(busy)
+save v(csp_out) v(event) v(xchan.rst)
 save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
-tran 2n 5.9u
+tran 5n $&tend
 
 * input held by c_s from 100 ns after the event's start to the reset's end
-meas tran in_rest find v(in) at=0.398u
+meas tran in_rest find v(in) at=$&tbase
 meas tran reset_end when v(xchan.rst)=half fall=1
-meas tran in_high max v(in) from=0.5u to=reset_end
-meas tran in_low min v(in) from=0.5u to=reset_end
+meas tran in_high max v(in) from=$&thold to=reset_end
+meas tran in_low min v(in) from=$&thold to=reset_end
 let in_hold_mv = 1e3*max(in_high - in_rest, in_rest - in_low)
 echo "in_hold_mv = $&in_hold_mv"
 set wr_singlescale
@@ -42,21 +45,5 @@ echo "v(xchan.xsinkbias.vcas2) v(xchan.y1)" >> stress_pairs.txt
 echo "v(xchan.y1) v(xchan.cg)" >> stress_pairs.txt
 echo "v(xchan.y1) v(xchan.xcore.x1)" >> stress_pairs.txt
 
-
-* second event about 0.35 us after the first reset ends
-alterparam q1 = 10p
-alterparam qpile = 10p
-alterparam tpile = 2.15u
-reset
-tran 2n 4.5u
-unlet tend2 tstrobe vbase vtop
-meas tran tend2 when v(xchan.rst)=half fall=2
-meas tran tstrobe when v(xchan.strobe)=half rise=1
-meas tran vbase find v(aux_out) at=0.398u
-meas tran vtop find v(aux_out) at=tstrobe
-let pile_strobe_us = 1e6*(tstrobe - tend2)
-let pile_ft_v = vtop - vbase
-echo "pile_strobe_us = $&pile_strobe_us"
-echo "pile_ft_v = $&pile_ft_v"
 .endc
 .end

@@ -4,12 +4,11 @@
 .param q1=20p cstrip=40p tev=0.4u
 .csparam tend={tev+5.1u}
 
-.option method=gear
+.option method=gear reltol=2e-4
 .control
 save v(csp_out) v(event)
-* the run ends 0.1 us past the return row's 5 us. With the event at 0.15 us it stopped with a time
-* step too small at ss_cold 3.5 us after the event, at a largest step of 2 and of 10 ns alike.
-tran 2n $&tend
+* the run ends 0.1 us past the return row's 5 us
+tran 5n $&tend
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)

@@ -1,31 +1,34 @@
 import argparse
 import os
 import sys
+import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.rejection import (best_code, closest_null, leak_pct, next_code, null_code, rejection_pct,  # noqa: E402
-                               slope_per_pc, step_null, trim_code)
+from measure.parameters import baseline_injection  # noqa: E402
+from measure.rejection import (best_code, closest_null, leak_pct, near_codes, next_code, null_code,  # noqa: E402
+                               rejection_pct, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
 from model import Model, q0_terms  # noqa: E402
-from parameters import measure_parameters, rest, write_parameters  # noqa: E402
+from parameters import (C_F_UNIT, C_F_UNITS, OPTIONS, UNIT_CHARGE, measure_parameters, rest,  # noqa: E402
+                        seed_at_code, write_parameters)
 
 EVENT = 10e-12
 TARGET_Q0 = 1.0e-12
 UNTRIMMED = 8
 TRIM_STEP = 0.01
-C_F_UNITS = 4
-C_F_UNIT = "w=12.9u l=12.9u"
 BASELINE_START = 0.05e-6
 RECENT_AGE = 0.1e-6
 OLD_AGE = 1.0e-6
 QUIET_LEAD = 10e-9
 DIP_LEAD = 2e-9
+# a baseline triangle's charge arrives, on average, this long after it starts
+CENTROID = 25e-9
 STROBE_LIMIT = 2.5e-6
 SEARCH = ["benches/model/pulser.sv", "rtl/cal_search.sv", "benches/logic/search_tb.sv"]
 
@@ -41,11 +44,19 @@ class FlatTop:
 class Channel:
     """Whole-channel runs of one corner and sample, two at a time, each run once."""
 
-    def __init__(self, strip, seed=""):
+    def __init__(self, strip, resting):
         self.strip = strip
-        self.seed = seed
+        self.resting = resting
+        self.seeds = {}
+        self.lock = threading.Lock()
         self.pool = ThreadPoolExecutor(max_workers=2)
         self.futures = {}
+
+    def seed(self, code):
+        with self.lock:
+            if code not in self.seeds:
+                self.seeds[code] = seed_at_code(self.resting, code)
+            return self.seeds[code]
 
     def close(self):
         self.pool.shutdown(cancel_futures=True)
@@ -70,6 +81,8 @@ class Channel:
     def sizing(self, label, age):
         return self.submit(f"{label}_sizing", self.baseline_charge, age)
 
+    # A 2 ns largest step: with 5 ns a baseline's flat-top came out 0.28 mV higher and its Q0 0.3%
+    # larger, where 1 and 2 ns agreed within 0.12 mV.
     def deck(self, code, q1, q0, age):
         baseline_time = BASELINE_START
         event_time = BASELINE_START + age
@@ -84,18 +97,18 @@ class Channel:
 .include {ROOT}/benches/harness.inc
 .param code={code} q1={q1:.6g} q0={q0:.6g} cstrip={self.strip:.6g}
 .param tev={event_time:.6g} tbl={baseline_time:.6g}
-{self.seed}vcref cref 0 pwl(0 0 10n 1)
+{self.seed(code)}icref 0 cref pwl(0 0 5n 0 15n {2 * UNIT_CHARGE / 20e-9:.6g} 25n 0)
 xcref cref 0 cap_cmim {C_F_UNIT}
 vtrip trip 0 {{0.75*vdd}}
 .csparam half={{vdd/2}}
-.option method=gear
+{OPTIONS}
 .control
-save v(aux_out) v(csp_out) v(xchan.strobe) v(xchan.rst) i(vcref) v(trip)
+save v(aux_out) v(csp_out) v(xchan.strobe) v(xchan.rst) v(cref) v(trip)
 {stop}
-meas tran cunit integ i(vcref) from=0 to=20n
+meas tran vunit find v(cref) at={quiet:.6g}
 meas tran vrest find v(csp_out) at={quiet:.6g}
 meas tran vdip find v(csp_out) at={dip:.6g}
-let cf = -cunit*{C_F_UNITS}
+let cf = {UNIT_CHARGE:.6g}/vunit*{C_F_UNITS}
 let q0_measured = cf*(vrest - vdip)
 echo "q0_measured = $&q0_measured"
 if {1 if q1 > 0 else 0}
@@ -139,16 +152,17 @@ end
 class Search:
     """Flat-top differences D(code) for one baseline age."""
 
-    def __init__(self, channel, label, age, sized=True):
+    def __init__(self, channel, label, age, injected=None, sized=True):
+        """injected: the baseline's charge, or None to size it with a run of its own."""
         self.channel = channel
         self.label = label
         self.age = age
         self.sized = sized
-        if sized:
+        if injected is None:
             self.q0 = channel.sizing(label, age)
         else:
             self.q0 = Future()
-            self.q0.set_result(TARGET_Q0)
+            self.q0.set_result(injected)
         self.differences = {}
         self.baselines = {}
 
@@ -174,21 +188,14 @@ class Search:
         return closest_null(self.differences)
 
     def trim(self):
-        # secant from the untrimmed code and the code that the trim step predicts, then its nearest code
+        # D(code) is a straight line, so the secant through code 8 and the code that the trim step
+        # predicts gives the null; its nearest code is run as well when it is a third code
         self.measure(UNTRIMMED)
         second = self.second_code(UNTRIMMED)
         self.measure(second)
         nearest = trim_code(null_code(UNTRIMMED, self.differences[UNTRIMMED],
                                       second, self.differences[second]))
         self.measure(nearest)
-
-        # the secant through the nearest code and its closest partner may put the null past it
-        partner = min((code for code in self.differences if code != nearest),
-                      key=lambda code: (abs(code - nearest), code))
-        target = trim_code(null_code(nearest, self.differences[nearest],
-                                     partner, self.differences[partner]))
-        if target != nearest:
-            self.measure(nearest + (1 if target > nearest else -1))
         return best_code(self.differences)
 
     def leaks(self, slope):
@@ -210,16 +217,21 @@ def strip_10p():
     folder = environment("SIGNOFF_DIR")
     parameters = os.path.join(folder, "model_parameters.txt")
     resting = rest()
-    write_parameters(measure_parameters(resting), parameters)
+    values = measure_parameters(resting)
+    write_parameters(values, parameters)
     code = model_code(folder, parameters)
 
-    # the model's own null, in Icarus while the channel runs
+    # the model's own null from the codes around its search's, in Icarus while the channel runs
     background = ThreadPoolExecutor(max_workers=1)
-    model_terms = background.submit(lambda: q0_terms(Model(folder, parameters)))
+    model_terms = background.submit(lambda: q0_terms(Model(folder, parameters), codes=near_codes(code)))
 
-    channel = Channel(10e-12, resting.seed)
+    # the baseline is sized from the decay that the parameter runs measured, and checked at the event.
+    # Q0 is read on the drawn C_F, which is smaller than the one that the loop shows.
+    target = TARGET_Q0 * values["c_f"] / values["c_f_drawn"]
+    injected = baseline_injection(target, RECENT_AGE - DIP_LEAD - CENTROID, values["r_f"] * values["c_f"])
+    channel = Channel(10e-12, resting)
     try:
-        search = Search(channel, "baseline", RECENT_AGE)
+        search = Search(channel, "baseline", RECENT_AGE, injected)
         plus = channel.event(code, EVENT + 1e-12)
         search.measure(code) if sample else search.measure(code, UNTRIMMED)
         model_null = closest_null(model_terms.result())
@@ -263,18 +275,17 @@ def strip_40p():
     # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code. The old one is
     # injected at 1.0 pC and Q0 is what is left of it at the event, because a charge sized to leave
     # 1.0 pC after R_F's decay (about 2.3 pC at ff_hot) would start a reset of its own.
-    channel = Channel(40e-12, rest().seed)
+    channel = Channel(40e-12, rest())
     try:
-        old = Search(channel, "baseline", OLD_AGE, sized=False)
+        old = Search(channel, "baseline", OLD_AGE, TARGET_Q0, sized=False)
         recent = Search(channel, "recent", RECENT_AGE)
         code = old.trim()
         plus = channel.event(code, EVENT + 1e-12)
         recent.measure(code)
         event = channel.event(code).result()
         slope = slope_per_pc(event.height, plus.result().height)
-        recent.measure(recent.second_code(code))
         null = old.null()
-        null_recent = recent.null()
+        null_recent = step_null(code, recent.differences[code], recent.step(code))
         leaks = old.leaks(slope)
         leaks_recent = recent.leaks(slope)
     finally:

@@ -8,13 +8,13 @@
 .csparam near_top={0.9*vdd}
 .csparam tbase={tev-2n}
 
-.option method=gear
+.option method=gear reltol=2e-4
 .control
 * 10 pC on the left strip alone
 * the stop needs its node saved, and a 10 ns largest step stalls at ss_cold
 save v(aux_out_left) v(xleft.strobe)
 stop when v(xleft.strobe) > $&near_top
-tran 2n 4u
+tran 5n 4u
 delete all
 meas tran alone_base find v(aux_out_left) at=$&tbase
 meas tran alone_strobe when v(xleft.strobe)=$&half rise=1
@@ -28,7 +28,7 @@ alterparam q_mid = 20p
 reset
 save v(aux_out_left) v(xleft.strobe)
 stop when v(xleft.strobe) > $&near_top
-tran 2n 4u
+tran 5n 4u
 delete all
 meas tran shared_base find v(aux_out_left) at=$&tbase
 meas tran shared_strobe when v(xleft.strobe)=$&half rise=1

@@ -643,6 +643,78 @@ same reason.
 varied by up to 25% between runs (csp_linearity at tt: 126 and 153 s for nearly the same deck). User
 time grows with the load as well. Iteration counts do not, and were used to compare versions.
 
+Sign-off CPU
+------------
+
+The CPU of a sign-off run is counted per simulator process (user and system time of every ngspice run,
+summed by bench and corner) in two runs of .ci/run on clean clones on the same 8-core machine with
+nothing else running: before on commit 37ccb90, after on the commit that the README's results name. The
+table and the changes behind it are given below; every row, corner and mismatch sample is kept.
+
+CPU_TABLE_PLACEHOLDER
+
+**Model parameters.** One run gives C_F, R_F, C_AUX, C_LPF, the chain's delay, C_CAL, the clamp level,
+C_S and the far plate's room: the 20 pC event that the clamp holds now follows the strip event and the
+calibration step in the chain run. The sink currents come from one transient through eleven sink states
+with the trim lines, sink_en and slow forced, each state held 1.5 us, where there were a walk and twenty
+operating points in processes of their own (about 40 s of the 85 s were process start-up). Inside the
+channel the trim units sit in parallel on one cascode node, so I_res2 at every code is the code-0
+current plus the step of each set bit. In a scratch run at tt the sixteen operating points agreed with
+that sum to 0.015 nA, and the bench checks it at code 15 (1 nA) in every run. A reading 0.5 us before
+the end of a hold must agree with the end within 0.2 nA. The hold's offset is bisected in six steps over
+2.5 mV either side with both held nodes forced, and the comparator alone fired. With the sampling
+switches left out the bisection agreed with the sampled one within 0.06 mV at tt and three samples
+(scratch runs). The leakage and capacitance of hold 1 are read in the same process.
+
+**Baseline sizing.** The baseline of the 10 pF rejection runs is sized from the decay that the parameter
+runs measure (R_F C_F) and checked at the event as before, so the sizing run is gone. The first sizing
+by the decay alone left Q0 at 0.958 pC, 4% low and outside its 3%: Q0 is read on the drawn C_F (four
+units, from a test capacitor), while the loop shows 1.042 pF at tt. The injection now carries the ratio
+of the two. The 40 pF bench keeps its sizing run, because it has no parameter runs.
+
+**Runs at other codes than the one at rest.** The operating point of a run seeded with the channel's
+node voltages at rest converges directly only at code 8, the code at rest. At any other code the
+latches of the trim level shifters start in the wrong state, and every such run fell back to dynamic
+gmin stepping (about 2,450 iterations, 9 s). The nodesets of a run at another code now put each flipped
+bit's level shifter, trim line and gate inverter on the other rail, and the operating point at code 6
+took 10 iterations.
+
+**The model's own null.** The rejection bench finds the model's null from its Q0 term at three codes
+around its search's code (10 model runs), where it swept all sixteen (49 runs). The term is a straight
+line in the code. The model bench still prints the term at every code.
+
+**Cut runs.** The recovery bench no longer runs the pile-up pair, which no row reads, at all thirteen
+points. The pair now follows the rate run in recovery_rate at the three corners, which prints
+pile_strobe_us and pile_ft_v as before. The 40 pF trim search takes the secant through code 8 and the
+code that one trim step predicts, and runs the nearest code if it is a third. The recent baseline's null
+is one trim step from the code. inl became a command bench, so its seven charges start from one
+operating point at rest. The xtalk bench runs each strip capacitance as a run of its own (the row's
+condition cstrip), so the two three-channel runs go side by side.
+
+**Time steps and tolerances.** The event benches take a largest step of 5 ns where they took 2 ns, and
+reltol=2e-4 where they took 1e-4 from the configuration. The rejection benches keep the 2 ns step: with
+5 ns a baseline's flat-top came out 0.28 mV higher at tt and 0.41 mV at ff_hot, and its Q0 0.3% larger,
+where 1 and 2 ns agreed within 0.12 mV (scratch runs of the bench's decks). trtol=14 cut a 10 pC run at
+tt from 9,746 to 6,870 transient iterations, but it stopped 2 of 16 rejection runs at ff_hot with a time
+step too small, and the hold's bisection once, so it was dropped. The trapezoidal method took 40% fewer
+iterations but stopped with a time step too small at ss_cold and put 0.1 V more on input_stress at tt,
+so the benches keep gear.
+
+**Time step too small at ibias.** With the looser tolerances several runs stopped with a time step too
+small and "trouble with node ibias": a 10 pC event at tt at SW_AUX's closing, rejection baselines at
+their time-out, 40 pF rejection runs, and the hold's bisection; one recovery_rate run at ff_hot stopped on
+ib_csp. A 1 pF capacitor on the gate line inside the bias cell did not remove it (tried and dropped).
+The benches' bias source, 10 uA with 1 Mohm in parallel, is now written as 10 V behind 1 Mohm, which is
+the same source. Of 16 rejection runs at ff_hot with reltol=2e-4 and a 5 ns step, none stopped with the
+source so written and one with the ideal current source; with the configuration's settings none stopped.
+
+**Test structures.** A capacitor that a voltage ramp charges reads low when the ramp's current is
+integrated on coarse steps (0.6% on C_S with 5 ns). The 2 ns steps of the old function bench read
+C_AUX's test structure 0.43% high at tt (14.048 pF, where the kit's area and edge terms give 13.984 pF),
+which took ft_error_pct from about 0.5% down to 0.12%. The test capacitors of C_AUX (function), C_F and C_S
+(rejection and the parameter runs) now take a known charge from a current triangle, and their voltage
+after it gives the capacitance.
+
 Model and calibration logic
 ---------------------------
 

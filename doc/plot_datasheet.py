@@ -178,7 +178,7 @@ def flat_top(runs, corner):
     residuals = residuals_pct(charges, heights)
 
     # the worst residual must be the printed figure, so that both come from one run
-    log = os.path.join(folder, "post.log")
+    log = os.path.join(folder, "command.log")
     inl = figure(printed(log), "inl_pct", log)
     worst = max(abs(value) for value in residuals)
     if abs(worst - inl) > 1e-4 * max(inl, 1e-3):

@@ -78,6 +78,14 @@ def decaying_step(instant, first_time, first_excursion, second_time, second_excu
     return decay(first_excursion, first_time, tau, instant), tau
 
 
+def baseline_injection(target, elapsed, tau):
+    """Charge to inject so that target is left after elapsed, decaying with tau."""
+    target = finite_number(target, "target charge")
+    if target <= 0:
+        raise MeasureError("target charge not positive")
+    return target / (decay(1.0, 0.0, tau, elapsed))
+
+
 def capacitance(charge, step):
     """Charge over the voltage step that it makes; both of one sign."""
     charge = finite_number(charge, "charge")
@@ -128,6 +136,26 @@ def common_current(readings, tolerance):
     return sum(readings) / len(readings)
 
 
+def settled_current(early, late, tolerance):
+    """The later of two readings of one held state, which must agree within tolerance."""
+    early = finite_number(early, "early current")
+    late = finite_number(late, "late current")
+    if abs(late - early) > tolerance:
+        raise MeasureError(f"current still moving by {abs(late - early):.3g} A")
+    return late
+
+
+def binary_weighted(base, weights):
+    """Value at every code of a binary-weighted trim: the code-0 value plus each set bit's own step.
+    weights maps each bit's weight (1, 2, 4, 8) to the value at that code alone."""
+    base = finite_number(base, "value at code 0")
+    if sorted(weights) != [1 << bit for bit in range(len(weights))] or not weights:
+        raise MeasureError(f"trim bits {sorted(weights)} are not 1, 2, 4, ...")
+    steps = {weight: finite_number(value, f"value at code {weight}") - base for weight, value in weights.items()}
+    return {code: base + sum(step for weight, step in steps.items() if code & weight)
+            for code in range(2 * max(steps))}
+
+
 def mean_and_spread(values):
     values = [finite_number(value, "value") for value in values]
     if not values:
@@ -159,6 +187,35 @@ def flip_point(decisions):
     if max(lows) >= min(highs):
         raise MeasureError("decisions do not rise with the difference")
     return 0.5 * (max(lows) + min(highs))
+
+
+# nodes of each trim bit's level shifter and gate switch, and the supply that each swings to
+TRIM_NODES = (("trim{bit}", "dvdd"), ("trim{bit}_src", "dvdd"), ("xchan.xctrl.trim{bit}_low_b", "dvdd"),
+              ("xchan.xctrl.trim{bit}_ls", "avdd"), ("xchan.xctrl.trim{bit}_ls_b", "avdd"), ("xchan.t{bit}", "avdd"),
+              ("xchan.xsinkbias.tb{bit}", "avdd"))
+
+
+def nodes_at_code(nodes, rest_code, code, avdd, dvdd):
+    """Node voltages at rest with the trim pins at code, from those at rest_code: every node of a bit
+    that differs goes to the other rail. The latches of the level shifters keep a run that starts from
+    the wrong state out of a direct operating point."""
+    supplies = {"avdd": finite_number(avdd, "avdd"), "dvdd": finite_number(dvdd, "dvdd")}
+    moved = dict(nodes)
+    for bit in range(4):
+        if (_trim_code(rest_code) >> bit) & 1 == (_trim_code(code) >> bit) & 1:
+            continue
+        for pattern, supply in TRIM_NODES:
+            node = pattern.format(bit=bit)
+            if node not in moved:
+                raise MeasureError(f"no node {node} at rest")
+            moved[node] = supplies[supply] - finite_number(moved[node], node)
+    return moved
+
+
+def _trim_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
+        raise MeasureError(f"trim code {code!r} is not 0 to 15")
+    return code
 
 
 def format_parameters(values):

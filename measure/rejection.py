@@ -80,6 +80,13 @@ def next_code(code, difference, step):
     return code + toward
 
 
+def near_codes(code, count=3):
+    """count neighbouring codes centred on code, shifted to stay in the trim range."""
+    code = _code(code)
+    first = min(max(code - count // 2, LOWEST_CODE), HIGHEST_CODE - count + 1)
+    return list(range(first, first + count))
+
+
 def best_code(differences):
     """Code of the smallest |D| among {code: D}, the lower code on a tie."""
     if not differences:

@@ -3,9 +3,10 @@ import random
 
 import pytest
 
-from measure.parameters import (NAMES, capacitance, common_current, coupled_capacitance, decay, decaying_step,
-                                decision, elmore_delay, flip_point, format_parameters, integral, mean_and_spread,
-                                sink_current, time_constant, value_at)
+from measure.parameters import (NAMES, baseline_injection, binary_weighted, capacitance, common_current,
+                                coupled_capacitance, decay, decaying_step, decision,
+                                elmore_delay, flip_point, format_parameters, integral, mean_and_spread,
+                                nodes_at_code, settled_current, sink_current, time_constant, value_at)
 from measure.waves import MeasureError
 
 TAU = 2.05e-6
@@ -87,6 +88,23 @@ def test_tail_of_a_step():
     assert decay(0.5, 0.0, 1e-6, 1e-6) == pytest.approx(0.5 / math.e)
 
 
+def test_injection_leaves_the_target_after_its_decay():
+    injected = baseline_injection(1.0e-12, 73e-9, TAU)
+    assert injected == pytest.approx(1.0e-12 * math.exp(73e-9 / TAU))
+    assert decay(injected, 0.0, TAU, 73e-9) == pytest.approx(1.0e-12)
+
+
+def test_twice_as_old_a_baseline_needs_the_square_of_the_factor():
+    once = baseline_injection(1.0, 73e-9, TAU)
+    assert baseline_injection(1.0, 146e-9, TAU) == pytest.approx(once ** 2)
+
+
+@pytest.mark.parametrize("args", [(0.0, 73e-9, TAU), (1e-12, 73e-9, 0.0), (1e-12, 73e-9, "2 us")])
+def test_injection_without_a_target_or_decay_fails(args):
+    with pytest.raises(MeasureError):
+        baseline_injection(*args)
+
+
 def test_capacitance_from_charge_and_step():
     assert capacitance(0.5e-12, 0.488) == pytest.approx(1.0246e-12, rel=1e-4)
 
@@ -151,6 +169,44 @@ def test_equal_off_currents_average():
 def test_unequal_or_missing_off_currents_fail(readings):
     with pytest.raises(MeasureError):
         common_current(readings, 1e-10)
+
+
+@pytest.mark.parametrize("early, late", [(-9.22379e-6, -9.22377e-6), (-9.22377e-6, -9.22379e-6)])
+def test_settled_current_is_the_later_reading(early, late):
+    assert settled_current(early, late, 0.2e-9) == late
+
+
+@pytest.mark.parametrize("early, late", [(-9.2280e-6, -9.2238e-6), (-9.2238e-6, -9.2280e-6), (math.nan, -9.2e-6),
+                                         (-9.2e-6, "settled")])
+def test_moving_or_garbled_current_fails(early, late):
+    with pytest.raises(MeasureError):
+        settled_current(early, late, 0.2e-9)
+
+
+# sink 2 as a tenth-weighted trim: 8.483 uA at code 0 and 92 nA per code
+def trim_value(code):
+    return 8.483e-6 + 92e-9 * code
+
+
+def test_every_code_from_the_single_bits():
+    values = binary_weighted(trim_value(0), {weight: trim_value(weight) for weight in (1, 2, 4, 8)})
+    assert sorted(values) == list(range(16))
+    assert values[15] == pytest.approx(trim_value(15))
+    assert values[6] == pytest.approx(trim_value(6))
+    assert values[6] - values[5] == pytest.approx(92e-9)
+
+
+def test_unequal_bits_stay_their_own():
+    values = binary_weighted(1.0, {1: 1.1, 2: 1.3, 4: 1.0, 8: 0.2})
+    assert values[3] == pytest.approx(1.4)
+    assert values[9] == pytest.approx(0.3)
+    assert values[12] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("weights", [{1: 1.0, 2: 1.1, 8: 1.3}, {}, {1: 1.0, 2: "x", 4: 1.2, 8: 1.3}])
+def test_missing_or_garbled_bits_fail(weights):
+    with pytest.raises(MeasureError):
+        binary_weighted(0.9, weights)
 
 
 @pytest.mark.parametrize("values", [[9.29e-6, 9.31e-6, 9.30e-6], [9.30e-6, 9.31e-6, 9.29e-6]])
@@ -236,3 +292,47 @@ def test_incomplete_or_garbled_parameters_fail(change):
         values["r_f"] = "2 Mohm"
     with pytest.raises(MeasureError):
         format_parameters(values)
+
+
+def rest_at_code_8():
+    """Trim nodes at rest with the pins at code 8 (only bit 3 set), 3.3 V and 1.2 V supplies."""
+    nodes = {"csp_out": 3.05}
+    for bit in range(4):
+        high = bit == 3
+        nodes[f"trim{bit}"] = nodes[f"trim{bit}_src"] = 1.2 if high else 0.0
+        nodes[f"xchan.xctrl.trim{bit}_low_b"] = 0.0 if high else 1.2
+        nodes[f"xchan.xctrl.trim{bit}_ls"] = 3.3 if high else 0.0
+        nodes[f"xchan.xctrl.trim{bit}_ls_b"] = 0.0 if high else 3.3
+        nodes[f"xchan.t{bit}"] = 3.3 if high else 0.0
+        nodes[f"xchan.xsinkbias.tb{bit}"] = 0.0 if high else 3.3
+    return nodes
+
+
+def test_bits_that_differ_go_to_the_other_rail():
+    moved = nodes_at_code(rest_at_code_8(), 8, 6, 3.3, 1.2)
+    assert moved["xchan.t3"] == pytest.approx(0.0)
+    assert moved["xchan.t1"] == pytest.approx(3.3) and moved["xchan.t2"] == pytest.approx(3.3)
+    assert moved["xchan.t0"] == pytest.approx(0.0)
+    assert moved["trim1_src"] == pytest.approx(1.2) and moved["xchan.xctrl.trim1_low_b"] == pytest.approx(0.0)
+    assert moved["xchan.xsinkbias.tb3"] == pytest.approx(3.3)
+    assert moved["csp_out"] == 3.05
+
+
+def test_the_same_code_and_the_way_back_leave_the_nodes():
+    nodes = rest_at_code_8()
+    assert nodes_at_code(nodes, 8, 8, 3.3, 1.2) == nodes
+    there = nodes_at_code(nodes, 8, 1, 3.3, 1.2)
+    assert nodes_at_code(there, 1, 8, 3.3, 1.2) == pytest.approx(nodes)
+
+
+@pytest.mark.parametrize("code", [16, -1, 6.0, "6"])
+def test_impossible_code_fails(code):
+    with pytest.raises(MeasureError):
+        nodes_at_code(rest_at_code_8(), 8, code, 3.3, 1.2)
+
+
+def test_missing_trim_node_fails():
+    nodes = rest_at_code_8()
+    del nodes["xchan.t1"]
+    with pytest.raises(MeasureError):
+        nodes_at_code(nodes, 8, 6, 3.3, 1.2)

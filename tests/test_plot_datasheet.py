@@ -40,7 +40,7 @@ def runs_with(tmp_path, corners=("tt",)):
 def inl_run(tmp_path, values, printed_inl):
     folder = tmp_path / "inl_tt" / "spec" / "inl" / "tt"
     write(str(folder / "inl.txt"), "".join(f"{q} {h}\n" for q, h in zip(CHARGES, values)))
-    write(str(folder / "post.log"), f"inl_pct = {printed_inl:.6g}\n")
+    write(str(folder / "command.log"), f"inl_pct = {printed_inl:.6g}\n")
 
 
 # least-squares residuals

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.rejection import (agreement_pct, best_code, closest_null, leak_pct, next_code, null_code,
+from measure.rejection import (agreement_pct, best_code, closest_null, leak_pct, near_codes, next_code, null_code,
                                rejection_pct, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError
 
@@ -200,3 +200,14 @@ def test_far_codes_do_not_pull_the_null():
 def test_closest_null_garbled_fails(terms):
     with pytest.raises(MeasureError):
         closest_null(terms)
+
+
+@pytest.mark.parametrize("code, codes", [(6, [5, 6, 7]), (0, [0, 1, 2]), (15, [13, 14, 15]), (1, [0, 1, 2])])
+def test_codes_around_a_code_stay_in_range(code, codes):
+    assert near_codes(code) == codes
+
+
+@pytest.mark.parametrize("code", [-1, 16, 6.0, "6"])
+def test_codes_around_an_impossible_code_fail(code):
+    with pytest.raises(MeasureError):
+        near_codes(code)

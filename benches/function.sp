@@ -21,7 +21,7 @@ vtrip trip 0 {0.75*vdd}
 .control
 save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) v(cref) v(trip)
 stop when v(xchan.strobe) > trip
-tran 5n 3.2u
+tran 2n 3.2u
 meas tran vtest find v(cref) at=tbase
 meas tran vbase find v(aux_out) at=tbase
 meas tran tstrobe when v(xchan.strobe)=half rise=1

@@ -17,7 +17,7 @@ foreach charge 2e-12 5e-12 8e-12 11e-12 14e-12 17e-12 20e-12
   * each run ends at its read strobe, or fails without one
   stop when v(xchan.strobe) > trip
   let limit = tstart + $charge/8u + 1.2u
-  tran 5n $&limit
+  tran 2n $&limit
   unlet vbase tstrobe vtop
   meas tran vbase find v(aux_out) at=tbase
   meas tran tstrobe when v(xchan.strobe)=half rise=1

@@ -29,7 +29,7 @@ def transistors(seed):
 .control
 save v(aux_out) v(xchan.strobe) v(trip)
 stop when v(xchan.strobe) > trip
-tran 5n {EVENT_TIME + 2.5e-6:.6g}
+tran 2n {EVENT_TIME + 2.5e-6:.6g}
 meas tran vbase find v(aux_out) at={EVENT_TIME - 2e-9:.6g}
 meas tran tstrobe when v(xchan.strobe)=half rise=1
 meas tran vtop find v(aux_out) at=tstrobe

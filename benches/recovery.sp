@@ -12,7 +12,7 @@
 .control
 save v(csp_out) v(event) v(xchan.rst)
 save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
-tran 5n $&tend
+tran 2n $&tend
 
 * input held by c_s from 100 ns after the event's start to the reset's end
 meas tran in_rest find v(in) at=$&tbase

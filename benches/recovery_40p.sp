@@ -8,7 +8,7 @@
 .control
 save v(csp_out) v(event)
 * the run ends 0.1 us past the return row's 5 us
-tran 5n $&tend
+tran 2n $&tend
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)

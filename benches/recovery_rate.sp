@@ -15,7 +15,7 @@ ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
 .option method=gear reltol=2e-4
 .control
 save v(csp_out) v(aux_out) v(xchan.strobe) v(second)
-tran 5n $&tstop
+tran 2n $&tstop
 meas tran base1 find v(aux_out) at=tbefore1
 meas tran strobe1 when v(xchan.strobe)=half rise=1
 meas tran top1 find v(aux_out) at=strobe1
@@ -39,7 +39,7 @@ alterparam qpile = 10p
 alterparam tpile = 2.15u
 reset
 save v(aux_out) v(xchan.strobe) v(xchan.rst)
-tran 5n 4.5u
+tran 2n 4.5u
 meas tran tend2 when v(xchan.rst)=half fall=2
 meas tran tstrobe when v(xchan.strobe)=half rise=1
 meas tran vbase find v(aux_out) at=tbefore1

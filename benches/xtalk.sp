@@ -17,7 +17,7 @@
 save v(in_mid) v(xmid.strobe) v(csp_out_left) v(csp_out_right) v(busy_left) v(busy_right)
 save v(xleft.rst) v(xright.rst) v(xleft.strobe) v(xright.strobe)
 stop when v(xmid.strobe) > $&near_top
-tran 5n 6u
+tran 2n 6u
 
 * struck strip
 meas tran mid_strobe when v(xmid.strobe)=$&half rise=1

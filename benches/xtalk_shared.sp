@@ -14,7 +14,7 @@
 * the stop needs its node saved, and a 10 ns largest step stalls at ss_cold
 save v(aux_out_left) v(xleft.strobe)
 stop when v(xleft.strobe) > $&near_top
-tran 5n 4u
+tran 2n 4u
 delete all
 meas tran alone_base find v(aux_out_left) at=$&tbase
 meas tran alone_strobe when v(xleft.strobe)=$&half rise=1
@@ -28,7 +28,7 @@ alterparam q_mid = 20p
 reset
 save v(aux_out_left) v(xleft.strobe)
 stop when v(xleft.strobe) > $&near_top
-tran 5n 4u
+tran 2n 4u
 delete all
 meas tran shared_base find v(aux_out_left) at=$&tbase
 meas tran shared_strobe when v(xleft.strobe)=$&half rise=1

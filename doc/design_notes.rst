@@ -691,14 +691,18 @@ is one trim step from the code. inl became a command bench, so its seven charges
 operating point at rest. The xtalk bench runs each strip capacitance as a run of its own (the row's
 condition cstrip), so the two three-channel runs go side by side.
 
-**Time steps and tolerances.** The event benches take a largest step of 5 ns where they took 2 ns, and
-reltol=2e-4 where they took 1e-4 from the configuration. The rejection benches keep the 2 ns step: with
-5 ns a baseline's flat-top came out 0.28 mV higher at tt and 0.41 mV at ff_hot, and its Q0 0.3% larger,
-where 1 and 2 ns agreed within 0.12 mV (scratch runs of the bench's decks). trtol=14 cut a 10 pC run at
-tt from 9,746 to 6,870 transient iterations, but it stopped 2 of 16 rejection runs at ff_hot with a time
-step too small, and the hold's bisection once, so it was dropped. The trapezoidal method took 40% fewer
-iterations but stopped with a time step too small at ss_cold and put 0.1 V more on input_stress at tt,
-so the benches keep gear.
+**Time steps and tolerances.** The event benches take reltol=2e-4 where they took 1e-4 from the
+configuration, and keep their 2 ns largest step. A CI run with 5 ns steps (commit 3f13803, scratch)
+took 8,714 s of CPU but lost six runs to a time step too small at ibias: two recovery samples, the
+recovery_rate run at ff_hot, the 40 pF xtalk run at tt and two runs of the C_AUX fault's function bench.
+The rejection runs, which kept 2 ns, lost none of about 60. With 5 ns a rejection baseline's flat-top
+also came out 0.28 mV higher at tt and 0.41 mV at ff_hot, and its Q0 0.3% larger, where 1 and 2 ns
+agreed within 0.12 mV (scratch runs of the bench's decks). trtol=14 cut a 10 pC run at tt from 9,746 to
+6,870 transient iterations, but it stopped 2 of 16 rejection runs at ff_hot with a time step too small,
+and the hold's bisection once, so it was dropped. The trapezoidal method took 40% fewer iterations but
+stopped with a time step too small at ss_cold and put 0.1 V more on input_stress at tt, so the benches
+keep gear. The parameter runs, where nothing fast happens between their few edges, take 5 ns (the chain
+run and the hold) and 20 ns (the sink states).
 
 **Time step too small at ibias.** With the looser tolerances several runs stopped with a time step too
 small and "trouble with node ibias": a 10 pC event at tt at SW_AUX's closing, rejection baselines at

@@ -82,7 +82,7 @@ channel in an array. A run named as pending is listed in signoff/pending with it
      - A second event during the hold time stacks on the held charge with undefined timers.
      - minor
      - A new reset restarts the strobe and SW_AUX timers; busy stays high.
-     - recovery bench, pile-up pair (pile_strobe_us)
+     - recovery_rate bench, pile-up pair after the rate run at every corner (pile_strobe_us, printed)
    * - R12
      - Three equal chain sections cannot be both still and fast.
      - minor

@@ -222,13 +222,11 @@ trimmed as the row sees them.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit 4869357
-(CI run 1), with the core extracted from its layout and the other cells simulated from their schematics,
-except where the source column says otherwise. The return with a 40 pF strip at ss_cold and the
-neighbour's flat-top at ff_hot come from `signoff sim` of the benches as changed after that run, whose
-runs there had stopped (README, Results). The neighbours of a 40 pF strip reset, which signoff/pending
-lists. The logic's figures do not depend on a process corner and stand under tt. The curves below were
-drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit 3099539
+(CI run 2), with the core extracted from its layout and the other cells simulated from their schematics,
+except where the source column says otherwise. The neighbours of a 40 pF strip reset, which
+signoff/pending lists. The logic's figures do not depend on a process corner and stand under tt. The
+curves below were drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -248,44 +246,44 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - transistors, core extracted
    * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
      - at most 10%
-     - 0.12%
-     - 0.45%
-     - 0.07%
+     - 0.57%
+     - 0.61%
+     - 0.60%
      - transistors, core extracted
    * - INL, 2 to 20 pC
      - at most 1% FS
      - 0.037%
      - 0.028%
-     - 0.059%
+     - 0.060%
      - transistors, core extracted
    * - Rejection of 1 pC under 10 pC, at the model's code
      - at least 95%
-     - 98.58%
-     - 99.59%
-     - 97.79%
+     - 98.61%
+     - 99.56%
+     - 97.82%
      - transistors at the model's code
    * - Rejection under mismatch, 10 samples
      - at least 95%
-     - 97.84 to 99.63%
+     - 97.85 to 99.59%
      - 
      - 
      - transistors at each sample's model code
    * - Rejection at code 8
      - printed
-     - 96.43%
-     - 98.30%
-     - 94.51%
+     - 96.46%
+     - 98.33%
+     - 94.53%
      - transistors, core extracted
    * - Rejection on aux_out's level above its quiet value
      - printed
-     - 99.64%
-     - 99.83%
-     - 99.76%
+     - 99.67%
+     - 99.81%
+     - 99.79%
      - transistors at the model's code
    * - CSP gain nonlinearity, 0 to 0.8 pC
      - at most 1%
      - 0.234%
-     - 0.327%
+     - 0.329%
      - 0.363%
      - transistors, core extracted
    * - ENC, 10 pF, CR-RC2 with 1 us
@@ -320,9 +318,9 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - transistors, core extracted
    * - Flat-top of 20 pC 10 us after 20 pC, against the first
      - at most 0.2%
-     - 0.007%
-     - 0.003%
-     - 0.006%
+     - 0.004%
+     - 0.040%
+     - 0.015%
      - transistors, core extracted
    * - Input from 100 ns after a 20 pC event's start to the reset's end
      - at most 20 mV
@@ -368,15 +366,15 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 1 us old, own search
      - at least 95%
+     - 99.74%
+     - 99.90%
      - 99.77%
-     - 99.92%
-     - 99.82%
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 0.1 us old
      - 95% (stretch)
-     - 99.05%
-     - 97.28%
-     - 99.12%
+     - 98.94%
+     - 97.18%
+     - 99.00%
      - transistors, core extracted
    * - busy pulses per event
      - exactly 1
@@ -386,7 +384,7 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - transistors, core extracted
    * - Input stress during 20 pC
      - at most 3.6 V
-     - 2.71 V
+     - 2.70 V
      - 2.39 V
      - 3.03 V
      - transistors, core extracted
@@ -398,9 +396,9 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - array strip model, three channels
    * - Neighbour's flat-top for 10 pC beside 20 pC, 10 pF
      - at most 1%
-     - 0.027%
-     - 0.022%
-     - 0.057%
+     - 0.026%
+     - 0.021%
+     - 0.053%
      - array strip model, three channels
    * - Held flat-top drift over 120 us
      - at most 0.2 mV
@@ -434,8 +432,8 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - model, parameters from the channel
    * - Model against transistors at 10 pC
      - at most 2%
-     - 0.44%
-     - 0.32%
+     - 0.49%
+     - 0.39%
      - 0.45%
      - model and transistors
    * - Calibration bench failures
@@ -475,6 +473,10 @@ drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
      - 
      - layout
 
+The flat-top error is 0.57 to 0.61% where CI run 1 gave 0.07 to 0.45%, on the same circuit: the function
+bench now reads its C_AUX test capacitor from a known charge, where the integral of a voltage ramp's
+current had read it 0.43% high at tt.
+
 The calibration search on the model ends at codes 6, 6 and 5 at tt, ss_cold and ff_hot, where the
 channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0, and at codes 3 to 8 over the mismatch
 samples, about 2 codes above each sample's null. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
@@ -485,9 +487,11 @@ Model
 
 The real-number model in model/ follows the design's equations block by block and runs in Icarus. Its
 parameters come from runs of the whole channel netlist at the corner and mismatch sample in question,
-with the block under test set by sources added after the channel (benches/parameters.py): I_res1 and
-I_res2 at every code, C_F as charge over the csp_out step, R_F, C_LPF, C_AUX, C_CAL, the chain's delay,
-V_Q, the thresholds, and the hold's offset and droop at the calibration's level. The integrator's
+with the block under test set by sources added after the channel (benches/parameters.py): C_F as charge
+over the csp_out step, R_F, C_LPF, C_AUX, C_CAL, the chain's delay, the clamp level, C_S and the far
+plate's room from one run, I_res1 and I_res2 from one walk through the sink states (I_res2 at every code
+as the code-0 current plus the steps of its set bits, checked at code 15), V_Q and the thresholds at rest,
+and the hold's offset and droop at the calibration's level. The integrator's
 follower while SW_AUX is closed (5 ns response, 0.5 pF on sum, 100 ohm switch), the comparator and gate
 delays and the ctrl timings are design values.
 
@@ -499,21 +503,21 @@ delays and the ctrl timings are design values.
      - ss_cold
      - ff_hot
    * - C_F, charge over the csp_out step
-     - 1.024 pF
-     - 1.123 pF
-     - 0.929 pF
+     - 1.042 pF
+     - 1.140 pF
+     - 0.947 pF
    * - C_LPF
-     - 1.016 pF
-     - 1.116 pF
-     - 0.916 pF
+     - 1.015 pF
+     - 1.115 pF
+     - 0.915 pF
    * - C_AUX
-     - 13.98 pF
-     - 15.38 pF
-     - 12.59 pF
+     - 13.97 pF
+     - 15.37 pF
+     - 12.56 pF
    * - R_F
-     - 2.01 Mohm
-     - 2.78 Mohm
-     - 1.32 Mohm
+     - 2.12 Mohm
+     - 3.04 Mohm
+     - 1.36 Mohm
    * - I_res1
      - 9.30 uA
      - 9.17 uA
@@ -532,18 +536,20 @@ delays and the ctrl timings are design values.
      - 0.595 V
    * - Chain delay
      - 9.76 ns
-     - 11.67 ns
+     - 11.68 ns
      - 8.04 ns
    * - Hold offset
-     - -0.04 mV
      - +0.04 mV
      - -0.04 mV
+     - +0.04 mV
    * - Held-node drift
      - -0.093 mV/100 us
      - -0.090 mV/100 us
      - -0.055 mV/100 us
 
-The hold's offset is found by bisection to 0.08 mV. The held-node drift is read from an operating point of
+The hold's offset is found by bisection to 0.08 mV with both held nodes forced at the calibration's
+level, so the sampling switches' charge is left out; in scratch runs at tt and three mismatch samples it
+agreed with a bisection through the switches within 0.06 mV. The held-node drift is read from an operating point of
 the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
 of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
 over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term

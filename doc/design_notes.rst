@@ -648,10 +648,148 @@ Sign-off CPU
 
 The CPU of a sign-off run is counted per simulator process (user and system time of every ngspice run,
 summed by bench and corner) in two runs of .ci/run on clean clones on the same 8-core machine with
-nothing else running: before on commit 37ccb90, after on the commit that the README's results name. The
-table and the changes behind it are given below; every row, corner and mismatch sample is kept.
+nothing else running: before on commit 37ccb90, after on commit 3099539, the run that the README's results
+name. The whole of .ci/run took 1,379 s and 9,827 s of CPU before, and 1,029 s and 6,989 s after; the
+rest of the CPU is the flow, the logic's benches, Python and the build. function and csp_loop include the
+reruns of the planted faults. Every row, corner and mismatch sample is kept. An earlier run of 37ccb90 on
+the same machine, while other simulations shared it, took 2,203 s and 15,693 s of CPU, so CPU time grows
+by half again under load.
 
-CPU_TABLE_PLACEHOLDER
+.. list-table:: CPU seconds of the ngspice runs, before and after (37ccb90 and 3099539, .ci/run on clean clones, 8 cores, nothing else running)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - 10 samples at tt
+     - all
+   * - rejection
+     - 256, 195
+     - 267, 193
+     - 235, 187
+     - 2165, 1244
+     - 2924, 1819
+   * - recovery
+     - 91, 39
+     - 88, 38
+     - 90, 41
+     - 870, 370
+     - 1139, 488
+   * - xtalk
+     - 350, 302
+     - 323, 283
+     - 340, 310
+     - 
+     - 1012, 895
+   * - xtalk_shared
+     - 272, 246
+     - 260, 218
+     - 279, 242
+     - 
+     - 811, 706
+   * - rejection_40p
+     - 311, 189
+     - 273, 149
+     - 216, 145
+     - 
+     - 800, 483
+   * - inl
+     - 187, 171
+     - 196, 167
+     - 179, 170
+     - 
+     - 562, 508
+   * - model
+     - 177, 70
+     - 182, 68
+     - 170, 72
+     - 
+     - 529, 211
+   * - recovery_rate
+     - 100, 124
+     - 102, 121
+     - 97, 124
+     - 
+     - 299, 370
+   * - csp_linearity
+     - 76, 64
+     - 79, 67
+     - 73, 71
+     - 
+     - 229, 202
+   * - function
+     - 70, 71
+     - 70, 73
+     - 64, 76
+     - 
+     - 204, 220
+   * - startup
+     - 59, 49
+     - 65, 52
+     - 71, 53
+     - 
+     - 195, 154
+   * - csp_loop
+     - 57, 52
+     - 69, 65
+     - 65, 62
+     - 
+     - 191, 178
+   * - recovery_40p
+     - 50, 44
+     - 53, 43
+     - 47, 46
+     - 
+     - 150, 132
+   * - ctrl_block
+     - 33, 23
+     - 31, 23
+     - 36, 24
+     - 
+     - 99, 70
+   * - enc
+     - 19, 26
+     - 22, 17
+     - 15, 15
+     - 
+     - 57, 58
+   * - integrator_loop
+     - 13, 13
+     - 15, 13
+     - 13, 13
+     - 
+     - 41, 39
+   * - chain
+     - 16, 11
+     - 12, 9
+     - 11, 9
+     - 
+     - 39, 29
+   * - hold_block
+     - 10, 9
+     - 13, 8
+     - 14, 8
+     - 
+     - 37, 25
+   * - power
+     - 26, 25
+     - 
+     - 
+     - 
+     - 26, 25
+   * - sinks
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 
+     - 2, 2
+   * - all benches
+     - 
+     - 
+     - 
+     - 
+     - 9347, 6613
 
 **Model parameters.** One run gives C_F, R_F, C_AUX, C_LPF, the chain's delay, C_CAL, the clamp level,
 C_S and the far plate's room: the 20 pC event that the clamp holds now follows the strip event and the

@@ -82,12 +82,15 @@ the thresholds, the two sinks with the trim table, the
 chain into C_LPF with the arm on its RC copy, the integrator on C_AUX with its follower while SW_AUX is
 closed, the ctrl timers, and the hold with its offset and droop. It reads its parameters from a file that
 benches/parameters.py writes from runs of the whole channel netlist at the same corner and mismatch
-sample: I_res1 and I_res2 at every code from operating points with the sink nodes set by added sources,
-C_F as charge over the csp_out step, R_F from its decay, C_AUX, C_LPF, C_CAL and the chain's delay from one
-transient with SW_AUX held open, the threshold taps, the clamp level, C_S and the far plate's room from
-one 20 pC event with a test capacitor of C_S's drawn size, and the hold's offset and droop at the
-calibration's level. Every run after the first starts from the channel's node voltages at rest. The model
-runs in Icarus.
+sample, with the block under test set by sources added after the channel. One transient with SW_AUX held
+open gives C_F as charge over the csp_out step, R_F from its decay, C_AUX, C_LPF, C_CAL, the chain's
+delay, and then, from a 20 pC event, the clamp level, C_S (from a test capacitor of its drawn size) and
+the far plate's room. A second transient walks the sinks through eleven states with the trim lines
+forced, each held until it has settled. I_res2 at every code is the code-0 current plus the steps of its
+set bits, which the run checks at code 15. A third run reads the hold's leakage and capacitance and
+bisects its comparator's offset with both held nodes forced at the calibration's level. The threshold
+taps come from the operating point at rest, whose node voltages seed every later run, with the trim
+level shifters set for that run's code. The model runs in Icarus.
 
 rtl/cal_search.sv is the start-up calibration search on dvdd at 10 MHz (clk, rst_n, start, done, trim[3:0],
 hold_en, cmp_en, cmp_out, cal_base, cal_fire). From the MSB it sets each bit, injects 2 pC on a zero
@@ -106,33 +109,30 @@ the transistors at the code it finds. doc/datasheet.rst is the channel's referen
 
 benches/array.inc places three channels on three strips side by side, each of capacitance C (10 or 40 pF)
 with 0.4 C to each neighbour and 0.2 C to the backplane, the outer strips' far sides to ground, each with
-its own bias source and bench surroundings. benches/xtalk.sp strikes the middle strip with 20 pC at 10 and
-40 pF and counts the neighbours' resets and read strobes until the middle channel's strobe.
+its own bias source and bench surroundings. benches/xtalk.sp strikes the middle strip with 20 pC and
+counts the neighbours' resets and read strobes until the middle channel's strobe, in one run for each
+strip capacitance (10 and 40 pF, the row's condition cstrip).
 benches/xtalk_shared.sp reads a neighbour's flat-top for 10 pC at the instant of 20 pC on the middle strip
 against its 10 pC alone, at 10 pF.
 
 ## Results
 
-All figures come from the signoff run of .ci/run on a clean clone of commit 4869357 (CI run 1), with the
+All figures come from the signoff run of .ci/run on a clean clone of commit 3099539 (CI run 2), with the
 core extracted from its layout and every other cell simulated from its schematic. The commits after it
-change the documents, start recovery_40p's event at 0.4 us (with its 0.15 us start the ss_cold run
-stopped with a time step too small, so return_40p at ss_cold comes from `signoff sim` of the changed
-bench), and stop the three-channel benches once the strobe is near avdd (with the stop at half of avdd
-xtalk_shared's run at ff_hot lost the flat-top at its strobe; its ff_hot figure comes from `signoff sim`
-of the changed bench). The corners are the specification's
-conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
-Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own. The model rows compare
-the real-number model with the transistors, and the logic and flow rows come from Icarus and the stock
-OpenROAD flow, which no corner changes. The xtalk rows come from the array strip model.
+change only the documents. The corners are the specification's conditions: tt (3.3 V, 27 C), ss_cold
+(3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Mismatch rows use 10 fixed seeds at
+tt. Rows marked project are the project's own. The model rows compare the real-number model with the
+transistors, and the logic and flow rows come from Icarus and the stock OpenROAD flow, which no corner
+changes. The xtalk rows come from the array strip model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: flat-top error at 10 pC | at most 10% | 0.12% |  |  | met |
-| function | at most 10% | 0.12% | 0.45% | 0.07% | met |
-| inl, 2 to 20 pC | at most 1% FS | 0.037% | 0.028% | 0.059% | met |
-| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.58% | 99.59% | 97.79% | met |
-| rejection_untrimmed (code 8) | printed | 96.43% | 98.30% | 94.51% |  |
-| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.234% | 0.327% | 0.363% | met |
+| function_typical: flat-top error at 10 pC | at most 10% | 0.57% |  |  | met |
+| function | at most 10% | 0.57% | 0.61% | 0.60% | met |
+| inl, 2 to 20 pC | at most 1% FS | 0.037% | 0.028% | 0.060% | met |
+| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.61% | 99.56% | 97.82% | met |
+| rejection_untrimmed (code 8) | printed | 96.46% | 98.33% | 94.53% |  |
+| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.234% | 0.329% | 0.363% | met |
 | enc, 10 pF, CR-RC2 1 us | at most 1000 e | 661 e | 534 e | 850 e | met |
 | return after 20 pC | at most 5 us | 3.52 us | 3.57 us | 3.43 us | met |
 | csp_phase_margin, 40 pF | at least 55 deg | 72.5 deg | 73.3 deg | 72.6 deg | met |
@@ -140,7 +140,7 @@ OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
 | power, idle | at most 6 mW | 5.36 mW |  |  | met |
 | startup, idle after the supply ramp | at most 50 us | 9.2 us | 17.1 us | 3.7 us | met |
-| model_agreement, model against transistors at 10 pC | at most 2% | 0.44% | 0.32% | 0.45% | met |
+| model_agreement, model against transistors at 10 pC | at most 2% | 0.49% | 0.39% | 0.45% | met |
 | logic_bench, failed checks | 0 | 0 |  |  | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
 | flow_violations | 0 | 0 |  |  | met |
@@ -148,22 +148,26 @@ OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
 | flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
 | return_40p, 40 pF strip (project) | at most 5 us | 3.50 us | 3.57 us | 3.44 us | met |
-| rejection_40p, baseline 1 us old (project) | at least 95% | 99.77% | 99.92% | 99.82% | met |
-| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.05% | 97.28% | 99.12% | met |
-| input_stress (project) | at most 3.6 V | 2.71 V | 2.39 V | 3.03 V | met |
+| rejection_40p, baseline 1 us old (project) | at least 95% | 99.74% | 99.90% | 99.77% | met |
+| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 98.94% | 97.18% | 99.00% | met |
+| input_stress (project) | at most 3.6 V | 2.70 V | 2.39 V | 3.03 V | met |
 | hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
 | in_hold, 20 pC, 10 pF (project) | at most 20 mV | 6.3 mV | 5.3 mV | 8.1 mV | met |
 | csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 64.3 deg | 63.4 deg | 65.5 deg | met |
 | return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
-| return_rate_flat_top, against the first (project) | at most 0.2% | 0.007% | 0.003% | 0.006% | met |
+| return_rate_flat_top, against the first (project) | at most 0.2% | 0.004% | 0.040% | 0.015% | met |
 | xtalk_resets, neighbours of 20 pC, 10 and 40 pF (project) | 0 | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | unmet at 40 pF, pending |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.027% | 0.022% | 0.057% | met |
-| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.84% to 99.63% | | | met |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.026% | 0.021% | 0.053% | met |
+| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.85% to 99.59% | | | met |
 | return_mismatch, 10 samples | at most 5 us | 3.46 us to 3.57 us | | | met |
 | core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
+
+The flat-top error rose from 0.12, 0.45 and 0.07% in CI run 1 because the function bench now measures
+its C_AUX test capacitor with a known charge: the integral of a 10 ns voltage ramp's current had read it
+0.43% high at tt (doc/design_notes.rst, Sign-off CPU). The circuit is the same.
 
 The channel's configuration ends in SIGNOFF OPEN, because the row xtalk_resets and the items in
 signoff/pending are open, and the core's ends in SIGNOFF PASS (DRC, LVS, extraction, core_trim and the
@@ -173,10 +177,10 @@ a reversed decision in the search by logic_bench, and a 5 um gate on the clamp b
 
 The model's flat-top at 10 pC is 0.708, 0.644 and 0.786 V at tt, ss_cold and ff_hot, against 0.711, 0.646
 and 0.790 V from the transistors. The calibration search on the model ends at codes 6, 6 and 5, where the
-channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0 and the model's own at 6.8, 6.2 and 7.9,
-and at codes 3 to 8 over the 10 mismatch samples, about 2 codes above each sample's own null (2.1 to 7.2).
-With C_S the nulls moved about 2 codes down, and with a 40 pF strip the null lies at 2.8, 4.1 and -0.1;
-re-centring sink 2 was not done. On aux_out's level above its quiet value the trimmed rejection is 99.6%,
+channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0 and the model's own at 6.7, 6.1 and 7.9,
+and at codes 3 to 8 over the 10 mismatch samples, about 2 codes above each sample's own null (2.2 to 7.2).
+With C_S the nulls moved about 2 codes down, and with a 40 pF strip the null lies at 2.8, 4.1 and -0.2;
+re-centring sink 2 was not done. On aux_out's level above its quiet value the trimmed rejection is 99.7%,
 99.8% and 99.8%, and C_AUX holds -0.7, +0.2 and -1.5 mV at the event.
 
 With C_S the struck input stays within 8.1 mV of rest from 100 ns after a 20 pC event's start, and rises
@@ -188,7 +192,9 @@ after the reset.
 
 Every whole-channel bench sets a 1 Tohm shunt on each node, a starting guess for the two held nodes of the
 hold, and an initial condition of avdd on C_S's far plate, the level at which start-up and every event
-leave it, because the far plate floats at rest and the operating point cannot know its level. The
+leave it, because the far plate floats at rest and the operating point cannot know its level. Its bias
+source, 10 uA with 1 Mohm in parallel, is written as 10 V behind 1 Mohm, the same source, because with
+the ideal current source ngspice stopped some runs with a time step too small at ibias. The
 loop-gain benches break the CSP loop at the input gate and the integrator's at the op-amp's inverting
 input, which is why csp and integrator have their own amp_in pins.
 
@@ -229,12 +235,11 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-CI run 1 (a clean clone of commit 4869357) took 5743 s, 5411 s of it the channel's sign-off, on 8 cores
-that other simulations shared at the time (load about 15), so each run took two to three times its time
-alone. That misses the aim of 1,500 s on 8 cores with nothing else running, and it has not been measured
-on a quiet machine. Every bench now starts its events from the operating point at rest and stops at its
-figure, and the command benches seed every run from one operating point (doc/design_notes.rst gives each
-bench's time before and after). The longest runs are the three-channel benches (xtalk and xtalk_shared,
-900 to 1300 s each in that run), inl (seven events in one process, 1340 to 1590 s) and rejection with its
-ten samples (830 to 1170 s each). These are the places to cut next, by splitting inl and the two strip
-capacitances of xtalk into runs of their own and by sharing the rejection samples' block runs.
+CI run 2 (a clean clone of commit 3099539) took 1029 s and 6,989 s of CPU on an 8-core design machine with
+nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). On the same machine the
+channel before these changes (commit 37ccb90) took 1379 s and 9,827 s. The review of the channel with C_S
+measured 4078 s and 28,400 s for 37ccb90 on the CI machine, about three times as long, so CI run 2 would
+take about 3,000 s and 20,000 s of CPU there: the aims of 1,500 s on 8 cores and 8,000 s of CPU are not
+met. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner before and after, and what
+changed. The largest costs left are the rejection samples (about 125 s each), the three-channel benches
+(xtalk and xtalk_shared, 1,600 s in all), inl, recovery with its samples and rejection_40p.

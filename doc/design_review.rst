@@ -231,8 +231,9 @@ channel in an array. A run named as pending is listed in signoff/pending with it
      - Every bench's channel time cut to its figure, one operating point and one block run serving
        several parameters; the parameter runs cut from seven kinds of run to four, runs at other codes
        seeded without gmin stepping, the pile-up pair out of the recovery samples, the two strips of
-       xtalk run side by side. Not closed: CI run 2 took 1029 s on the design machine, which is faster
-       than the CI machine, where the review saw 4078 s for the channel before these changes.
+       xtalk run side by side. Not closed: CI run 2 took 1029 s and 6,989 s of CPU on the design
+       machine, which took 1379 s and 9,827 s for the channel before these changes, where the CI
+       machine took 4078 s and 28,400 s.
      - ci_seconds and ci_cpu_seconds printed by .ci/run, and the README's run time
    * - 28
      - The model's own null of the 10 pC Q0 term lay at codes 8.6, 7.6 and 10.3 against the channel's

@@ -236,10 +236,11 @@ SIGNOFF PASS is signed off.
 ## Run time
 
 CI run 2 (a clean clone of commit 3099539) took 1029 s and 6,989 s of CPU on an 8-core design machine with
-nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). On the same machine the
-channel before these changes (commit 37ccb90) took 1379 s and 9,827 s. The review of the channel with C_S
-measured 4078 s and 28,400 s for 37ccb90 on the CI machine, about three times as long, so CI run 2 would
-take about 3,000 s and 20,000 s of CPU there: the aims of 1,500 s on 8 cores and 8,000 s of CPU are not
-met. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner before and after, and what
+nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). A clean clone of commit
+72bb50e, which changes only documents, took 959 s and 6,368 s there and ended the same way. On the same machine the
+channel before these changes (commit 37ccb90) took 1379 s and 9,827 s. So on this machine CI is within the
+aims of 1,500 s on 8 cores and 8,000 s of CPU. The review of the channel with C_S measured 4078 s and
+28,400 s for 37ccb90 on the CI machine, about three times as long; scaled by that, CI run 2 would take
+about 3,000 s and 20,000 s of CPU there, which misses both aims. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner before and after, and what
 changed. The largest costs left are the rejection samples (about 125 s each), the three-channel benches
 (xtalk and xtalk_shared, 1,600 s in all), inl, recovery with its samples and rejection_40p.

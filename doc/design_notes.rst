@@ -849,9 +849,11 @@ ib_csp. A 1 pF capacitor on the gate line inside the bias cell did not remove it
 The benches' bias source, 10 uA with 1 Mohm in parallel, is now written as 10 V behind 1 Mohm, which is
 the same source. Of 16 rejection runs at ff_hot with reltol=2e-4 and a 5 ns step, none stopped with the
 source so written and one with the ideal current source; with the configuration's settings none stopped.
+The six stops of the 5 ns CI run above came with the source so written, so it makes the stops rarer and
+does not remove them; the 2 ns step does, in CI run 2 and in the clean-clone run after it.
 
-**Test structures.** A capacitor that a voltage ramp charges reads low when the ramp's current is
-integrated on coarse steps (0.6% on C_S with 5 ns). The 2 ns steps of the old function bench read
+**Test structures.** A capacitor that a voltage ramp charges reads wrong when the ramp's current is
+integrated over the simulator's steps (0.6% low on C_S with 5 ns). The 2 ns steps of the old function bench read
 C_AUX's test structure 0.43% high at tt (14.048 pF, where the kit's area and edge terms give 13.984 pF),
 which took ft_error_pct from about 0.5% down to 0.12%. The test capacitors of C_AUX (function), C_F and C_S
 (rejection and the parameter runs) now take a known charge from a current triangle, and their voltage

@@ -852,6 +852,13 @@ source so written and one with the ideal current source; with the configuration'
 The six stops of the 5 ns CI run above came with the source so written, so it makes the stops rarer and
 does not remove them; the 2 ns step does, in CI run 2 and in the clean-clone run after it.
 
+**Hold runs in one process.** The first merged hold run fired the comparator 5 ns into the transient
+that reads hold 1's capacitance, so the forced held node took the comparator's kickback and the charge of
+the 10 mV step came out as -0.36 pC, which gives no capacitance. The comparator now stays in reset until
+the droop has been read, and its compare edge is switched on for the bisection. The supply level of that
+edge comes from the corner's vdd, because a vector made after the operating point is gone once the next
+transient runs.
+
 **Test structures.** A capacitor that a voltage ramp charges reads wrong when the ramp's current is
 integrated over the simulator's steps (0.6% low on C_S with 5 ns). The 2 ns steps of the old function bench read
 C_AUX's test structure 0.43% high at tt (14.048 pF, where the kit's area and edge terms give 13.984 pF),

@@ -48,8 +48,6 @@ xsurr_right dvdd ibias_right cal_right trim0_right trim1_right trim2_right trim3
 .nodeset v(xleft.xhold.held1)=0.8 v(xleft.xhold.held2)=0.8
 .nodeset v(xmid.xhold.held1)=0.8 v(xmid.xhold.held2)=0.8
 .nodeset v(xright.xhold.held1)=0.8 v(xright.xhold.held2)=0.8
-* the far plates of c_s float at rest, at the level that start-up and every event leave them
-.ic v(xleft.xcsp.fs)={vdd} v(xmid.xcsp.fs)={vdd} v(xright.xcsp.fs)={vdd}
 
 * supplies
 vavdd avdd 0 {vdd}

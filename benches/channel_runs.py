@@ -68,8 +68,11 @@ def main(argv):
         with open(os.path.join(ROOT, argv[1])) as handle:
             body = handle.read().replace("$ROOT", ROOT)
         name = os.path.splitext(os.path.basename(argv[1]))[0]
-        run(name, rest().seed + body, name)
+        resting = rest()
+        run(name, resting.seed + body, name)
         figures = FIGURES[argv[2]]()
+        # the far plate's distance from x at the operating point, where the keeper alone holds it
+        figures["far_plate_mv"] = resting.levels["far_plate_mv"]
     except (MeasureError, OSError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -35,8 +35,9 @@ carm arm 0 10f
 * integrator virtual ground
 vsum sum 0 0.7
 
-* dc path across c_s alone, open at the loop's frequencies: held, the loop settles on the clamp
-rhold in xcsp.fs 1e9
+* held: 1 Mohm across c_s sets the clamp's dc point (x equals in) and is open at the loop's
+* frequencies; idle: the keeper holds the far plate and no path is added
+rhold in xcsp.fs {1e6 + 1e15*(1-held)}
 .nodeset v(xcsp.done)=0 v(in)={vdd-0.87} v(xcsp.fs)={vdd-0.87} v(xcsp.x)={vdd-0.85*held}
 .nodeset v(xcsp.fco)={held*0.7+(1-held)*(vdd-0.87)} v(csp_out)={held*1.35+(1-held)*(vdd-0.25)}
 

@@ -19,9 +19,12 @@ vtrip trip 0 {0.75*vdd}
 
 .option method=gear reltol=2e-4
 .control
-save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) v(cref) v(trip)
+save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) v(cref) v(trip) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 stop when v(xchan.strobe) > trip
 tran 2n 3.2u
+* the far plate's distance from x at the operating point, where the keeper alone holds it
+let far_plate_mv = 1e3*abs(v(xchan.xcsp.fs)[0] - v(xchan.xcsp.x)[0])
+echo "far_plate_mv = $&far_plate_mv"
 meas tran vtest find v(cref) at=tbase
 meas tran vbase find v(aux_out) at=tbase
 meas tran tstrobe when v(xchan.strobe)=half rise=1

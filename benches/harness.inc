@@ -10,8 +10,6 @@ xchan avdd 0 dvdd ibias in cal_in csp_out aux_out trim0 trim1 trim2 trim3
 * the held nodes have no dc path but off devices, so the operating point needs shunts and a guess
 .option rshunt=1e12
 .nodeset v(xchan.xhold.held1)=0.8 v(xchan.xhold.held2)=0.8
-* the far plate of c_s floats at rest, at the level that start-up and every event leave it
-.ic v(xchan.xcsp.fs)={vdd*(1-from_zero)}
 
 * supplies and bias
 vavdd avdd 0 pwl(0 {vdd*(1-from_zero)} {tramp} {vdd})

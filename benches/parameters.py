@@ -145,12 +145,13 @@ let v_th1 = v(xchan.xschmitt.th1)
 let v_th2 = v(xchan.xschmitt.th2)
 let v_th3 = v(xchan.xschmitt.th3)
 let v_floor = v(xchan.xschmitt.vfl)
-print v_q v_in v_aux0 v_th1 v_th2 v_th3 v_floor
+let far_plate_mv = 1e3*abs(v(xchan.xcsp.fs) - v(xchan.xcsp.x))
+print v_q v_in v_aux0 v_th1 v_th2 v_th3 v_floor far_plate_mv
 .endc
 """
     name, output = simulate("rest", body)
     levels = {key: figure(output, key, name) for key in ("v_q", "v_in", "v_aux0", "v_th1", "v_th2", "v_th3",
-                                                          "v_floor")}
+                                                          "v_floor", "far_plate_mv")}
     with open(folder_file("parameters_rest_nodes.txt")) as handle:
         listed = [(node, value) for node, value in NODE.findall(handle.read()) if not node.startswith("n.")]
     try:

@@ -10,9 +10,12 @@
 
 .option method=gear reltol=2e-4
 .control
-save v(csp_out) v(event) v(xchan.rst)
+save v(csp_out) v(event) v(xchan.rst) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)
 tran 2n $&tend
+* the far plate's distance from x at the operating point, where the keeper alone holds it
+let far_plate_mv = 1e3*abs(v(xchan.xcsp.fs)[0] - v(xchan.xcsp.x)[0])
+echo "far_plate_mv = $&far_plate_mv"
 
 * input held by c_s from 100 ns after the event's start to the reset's end
 meas tran in_rest find v(in) at=$&tbase

@@ -6,9 +6,12 @@
 
 .option method=gear reltol=2e-4
 .control
-save v(csp_out) v(event)
+save v(csp_out) v(event) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 * the run ends 0.1 us past the return row's 5 us
 tran 2n $&tend
+* the far plate's distance from x at the operating point, where the keeper alone holds it
+let far_plate_mv = 1e3*abs(v(xchan.xcsp.fs)[0] - v(xchan.xcsp.x)[0])
+echo "far_plate_mv = $&far_plate_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(csp_out) v(event)

@@ -14,8 +14,11 @@ ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
 
 .option method=gear reltol=2e-4
 .control
-save v(csp_out) v(aux_out) v(xchan.strobe) v(second)
+save v(csp_out) v(aux_out) v(xchan.strobe) v(second) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 tran 2n $&tstop
+* the far plate's distance from x at the operating point, where the keeper alone holds it
+let far_plate_mv = 1e3*abs(v(xchan.xcsp.fs)[0] - v(xchan.xcsp.x)[0])
+echo "far_plate_mv = $&far_plate_mv"
 meas tran base1 find v(aux_out) at=tbefore1
 meas tran strobe1 when v(xchan.strobe)=half rise=1
 meas tran top1 find v(aux_out) at=strobe1

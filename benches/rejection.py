@@ -269,6 +269,7 @@ def strip_10p():
     for leak_code, leak in leaks.items():
         report(f"leak_c{leak_code}_pct", leak)
     report("runs", channel.count)
+    report("far_plate_mv", channel.resting.levels["far_plate_mv"])
 
 
 def strip_40p():
@@ -308,6 +309,7 @@ def strip_40p():
     for leak_code, leak in leaks_recent.items():
         report(f"leak_recent_c{leak_code}_pct", leak)
     report("runs", channel.count)
+    report("far_plate_mv", channel.resting.levels["far_plate_mv"])
 
 
 def main():

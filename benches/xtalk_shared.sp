@@ -13,9 +13,20 @@
 * 10 pC on the left strip alone
 * the stop needs its node saved, and a 10 ns largest step stalls at ss_cold
 save v(aux_out_left) v(xleft.strobe)
+save v(xleft.xcsp.fs) v(xleft.xcsp.x) v(xmid.xcsp.fs) v(xmid.xcsp.x) v(xright.xcsp.fs) v(xright.xcsp.x)
 stop when v(xleft.strobe) > $&near_top
 tran 2n 4u
 delete all
+* the far plates' distance from x at the operating point, where the keepers alone hold them
+let far_plate_mv = 0
+foreach side left mid right
+  let distance = 1e3*abs(v(x{$side}.xcsp.fs)[0] - v(x{$side}.xcsp.x)[0])
+  echo "far_plate_{$side}_mv = $&distance"
+  if distance > far_plate_mv
+    let far_plate_mv = distance
+  end
+end
+echo "far_plate_mv = $&far_plate_mv"
 meas tran alone_base find v(aux_out_left) at=$&tbase
 meas tran alone_strobe when v(xleft.strobe)=$&half rise=1
 meas tran alone_top find v(aux_out_left) at=alone_strobe

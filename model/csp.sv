@@ -5,6 +5,13 @@
 // clamp, the input stays a virtual ground, and the charge beyond C_F's share
 // moves onto C_S until the sinks take it back. Charge beyond C_S's room waits
 // on the input, with the output on its floor.
+//
+// Between events a keeper (24 Mohm, R_K C_S about 260 us) holds C_S's far plate
+// at x's rest level, and a lift with its own low-overdrive bias brings x back to
+// that level before the reset's slow phase opens the switch, so every event finds
+// C_S with the charge of its rest: q_s starts from zero. The input's rise while
+// the clamp takes over (70 to 90 mV with the NMOS half beside the input device)
+// lasts tens of ns and is not modelled.
 module csp
   import model_pkg::*;
 (

@@ -17,8 +17,8 @@ C {ipin.sym} 2900 -120 0 0 {name=p9 lab=slow}
 C {ipin.sym} 2900 -80 0 0 {name=p10 lab=aux_rst}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 140 0 0 {name=M1 l=1u w=960u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=M2 l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=M3 l=3u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 460 0 0 {name=M4 l=0.5u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=M3 l=3u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 460 0 0 {name=M4 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=M5 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 140 0 0 {name=M6 l=2u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 480 0 0 {name=M7 l=0.45u w=600u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -368,7 +368,7 @@ N 2900 0 4300 0 {}
 C {lab_pin.sym} 2900 0 0 0 {name=l901 sig_type=std_logic lab=avdd}
 N 2900 720 4300 720 {}
 C {lab_pin.sym} 2900 720 0 0 {name=l903 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 140 0 0 {name=MX l=2u w=60u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 140 0 0 {name=MX l=2u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3020 0 3020 110 {}
 N 3020 110 3020 140 {}
 C {lab_pin.sym} 2980 140 0 0 {name=l907 sig_type=std_logic lab=gx}
@@ -381,7 +381,7 @@ N 3020 300 3080 300 {}
 C {lab_pin.sym} 3080 300 2 0 {name=l914 sig_type=std_logic lab=avss}
 C {lab_wire.sym} 3020 210 0 0 {name=l880 sig_type=std_logic lab=x}
 C {sg13g2_pr/rhigh.sym} 2780 140 0 0 {name=RGX w=0.5e-6 l=500e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2780 110 2 0 {name=l917 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2780 110 2 0 {name=l917 sig_type=std_logic lab=gxd}
 C {lab_pin.sym} 2780 170 2 0 {name=l918 sig_type=std_logic lab=gx}
 C {sg13g2_pr/cap_cmim.sym} 2780 320 0 0 {name=CGX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2780 290 2 0 {name=l920 sig_type=std_logic lab=gx}
@@ -402,7 +402,7 @@ N 3420 330 3420 400 {}
 N 3620 330 3620 400 {}
 N 3420 400 3620 400 {}
 N 3620 400 3820 400 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 300 0 0 {name=MKD l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 300 0 0 {name=MKD l=0.5u w=11u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3820 330 3820 400 {}
 N 3820 270 3820 250 {}
 N 3820 250 3880 250 {}
@@ -589,15 +589,16 @@ C {lab_pin.sym} 4420 1130 2 0 {name=l1121 sig_type=std_logic lab=en}
 C {lab_pin.sym} 4420 1190 2 0 {name=l1122 sig_type=std_logic lab=avss}
 N 4420 1160 4460 1160 {}
 C {lab_pin.sym} 4460 1160 2 0 {name=l1124 sig_type=std_logic lab=avss}
-T {input 900 uA, vov 0.2 v: the
-clamp loop's current covers the
-event's 0.8 mA peak} 480 80 0 0 0.2 0.2 {}
+T {input 600 uA, vov 0.17 v: gm and
+gate area for the series noise} 480 80 0 0 0.2 0.2 {}
 T {input cascode, keeps the
 m1 gate-drain voltage low} 480 280 0 0 0.2 0.2 {}
-T {fold sink 1000 uA,
-vov 0.26 v, 3000 um2
+T {fold sink 400 uA,
+vov 0.2 v, 1200 um2
 for its 1/f noise} 960 600 0 0 0.2 0.2 {}
-T {fold cascode} 960 440 0 0 0.2 0.2 {}
+T {fold cascode, wide: at the event's
+peak it carries 0.9 mA with the fold
+node above 0.2 v} 960 440 0 0 0.2 0.2 {}
 T {load cascode,
 wide for headroom} 960 260 0 0 0.2 0.2 {}
 T {load source 100 uA} 960 80 0 0 0.2 0.2 {}
@@ -668,25 +669,30 @@ T {shorts rfb during start-up} 1380 3220 0 0 0.2 0.2 {}
 T {wire load} 280 1140 0 0 0.2 0.2 {}
 T {wire load} 1460 520 0 0 0.2 0.2 {}
 T {wire load} 1840 520 0 0 0.2 0.2 {}
-T {lift 30 uA: sources what sink 1
-drains while c_s gives back,
-in triode at avdd when idle} 3100 90 0 0 0.2 0.2 {}
+T {lift 15 uA: sources what sink 1
+drains while c_s gives back, with
+5 uA left for the clamp; each uA
+more lifts the held in by 0.1 mv;
+vov 0.15 v, so it stays a source until
+x is near avdd and brings x back
+before the slow phase opens the switch} 3100 90 0 0 0.2 0.2 {}
 T {clamp: conducts by itself once
 fco falls to vcl less its vgs,
 csp_out 0.13 to 0.18 v under v_th1;
 100 um puts its source pole
 near 100 mhz} 3100 290 0 0 0.2 0.2 {}
 T {keeps the 2 v swing
-of x off ib} 2640 200 0 0 0.2 0.2 {}
+of x off gxd} 2640 200 0 0 0.2 0.2 {}
 T {lift gate filter} 2640 380 0 0 0.2 0.2 {}
 T {far plate switch: closed from the
 arm to the slow phase of the reset,
 so both of its steps land in one
 reset; pmos for x near avdd} 3380 140 0 0 0.2 0.2 {}
 T {dummies: take back the
-switch's charge as it opens;
-most of it goes to c_s, so the
-pmos dummy is 0.8 of the switch} 3780 140 0 0 0.2 0.2 {}
+switch's charge as it opens; the
+pmos dummy at 0.55 of the switch
+leaves the plate within 0.2 mv
+after an arm at every corner} 3780 140 0 0 0.2 0.2 {}
 T {c_s 10.8 pF, top plate on in:
 19 pC over the 1.5 v that x
 falls from avdd at ss_cold} 3560 520 0 0 0.2 0.2 {}
@@ -700,3 +706,75 @@ T {closed while busy and not done,
 or while the start-up timer runs,
 which sets the far plate at power-up} 4000 880 0 0 0.2 0.2 {}
 T {en} 4400 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 620 0 0 {name=MNH l=0.5u w=2000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 590 2 0 {name=l2001 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 5180 620 0 0 {name=l2002 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 5220 650 2 0 {name=l2003 sig_type=std_logic lab=avss}
+N 5220 620 5260 620 {}
+C {lab_pin.sym} 5260 620 2 0 {name=l2004 sig_type=std_logic lab=avss}
+T {nmos half: its gate follows in through ccn,
+so its current rises as the event's peak
+turns m1 off (0.26 to 0.76 mA at 40 pF, tt);
+300 uA of the fold node's 700 uA at rest} 5280 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 400 0 0 {name=CCN model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 370 2 0 {name=l2005 sig_type=std_logic lab=amp_in}
+C {lab_pin.sym} 5000 430 2 0 {name=l2006 sig_type=std_logic lab=gn}
+T {coupling 16 pf, over 5 times
+the half's 2.5 pf gate} 5060 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4900 560 0 0 {name=CP6 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 4900 530 2 0 {name=l2007 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 4900 590 2 0 {name=l2008 sig_type=std_logic lab=avss}
+T {wire load and
+ccn's bottom plate} 4700 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 5000 800 0 0 {name=RBN w=0.5e-6 l=15450e-6 model=rhigh body=avss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 770 2 0 {name=l2009 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 5000 830 2 0 {name=l2010 sig_type=std_logic lab=vbr}
+T {bias from the replica, 50 meg, 25 r_f:
+its noise reaches in through ccn and
+through the half's gm; corner 0.3 khz} 5060 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 800 0 0 {name=MHR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 770 2 0 {name=l2011 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 5380 800 0 0 {name=l2012 sig_type=std_logic lab=st}
+C {lab_pin.sym} 5420 830 2 0 {name=l2013 sig_type=std_logic lab=vbr}
+N 5420 800 5460 800 {}
+C {lab_pin.sym} 5460 800 2 0 {name=l2014 sig_type=std_logic lab=avss}
+T {shorts rbn during start-up} 5480 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 960 0 0 {name=MRN l=0.5u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 930 2 0 {name=l2015 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 5780 960 0 0 {name=l2016 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 5820 990 2 0 {name=l2017 sig_type=std_logic lab=avss}
+N 5820 960 5860 960 {}
+C {lab_pin.sym} 5860 960 2 0 {name=l2018 sig_type=std_logic lab=avss}
+T {replica of the half,
+one 50th: 6 uA} 5880 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 760 0 0 {name=MRP l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5820 790 2 0 {name=l2019 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 5780 760 0 0 {name=l2020 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 5820 730 2 0 {name=l2021 sig_type=std_logic lab=avdd}
+N 5820 760 5860 760 {}
+C {lab_pin.sym} 5860 760 2 0 {name=l2022 sig_type=std_logic lab=avdd}
+T {replica current 6 uA
+from the bias diode} 5880 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4300 560 0 0 {name=RK w=0.5e-6 l=7400e-6 model=rhigh body=avss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 530 2 0 {name=l2023 sig_type=std_logic lab=fs}
+C {lab_pin.sym} 4300 590 2 0 {name=l2024 sig_type=std_logic lab=x}
+T {keeper 24 meg, 12 r_f: holds the far
+plate at x's rest against leakage
+while the switch is open; 1/(2 pi f c_s)
+is 92 k at 160 khz, far below it} 4340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 140 0 0 {name=MXD l=2u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 2 0 {name=l2101 sig_type=std_logic lab=gxd}
+C {lab_pin.sym} 2380 140 0 0 {name=l2102 sig_type=std_logic lab=gxd}
+C {lab_pin.sym} 2420 110 2 0 {name=l2103 sig_type=std_logic lab=avdd}
+N 2420 140 2460 140 {}
+C {lab_pin.sym} 2460 140 2 0 {name=l2104 sig_type=std_logic lab=avdd}
+T {lift bias diode, 10 uA at vov 0.15 v:
+four times the ib diode's w/l} 2200 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MXS l=3u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 2 0 {name=l2105 sig_type=std_logic lab=gxd}
+C {lab_pin.sym} 2380 400 0 0 {name=l2106 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2420 430 2 0 {name=l2107 sig_type=std_logic lab=avss}
+N 2420 400 2460 400 {}
+C {lab_pin.sym} 2460 400 2 0 {name=l2108 sig_type=std_logic lab=avss}
+T {lift reference 10 uA
+from the fold sink diode} 2200 460 0 0 0.2 0.2 {}

@@ -45,19 +45,20 @@ C {lab_pin.sym} 20 230 2 0 {name=l23 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 20 290 2 0 {name=l25 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 20 260 2 0 {name=l26 sig_type=std_logic lab=avdd}
-T {csp input replica, 1/20 at 30 uA} 50 190 0 0 0.2 0.2 {}
+T {csp input replica, 1/30 at 20 uA,
+the input's current density} 50 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=MRC l=0.5u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 230 2 0 {name=l27 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 340 260 0 0 {name=l28 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 380 290 2 0 {name=l29 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 380 260 2 0 {name=l30 sig_type=std_logic lab=avdd}
 T {replica cascode, same drain voltage as the input} 410 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 260 0 0 {name=MS1 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 260 0 0 {name=MS1 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 230 2 0 {name=l31 sig_type=std_logic lab=rin}
 C {lab_pin.sym} 700 260 0 0 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 740 290 2 0 {name=l33 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 740 260 2 0 {name=l34 sig_type=std_logic lab=avss}
-T {replica sink 30 uA} 770 190 0 0 0.2 0.2 {}
+T {replica sink 20 uA} 770 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 260 0 0 {name=MR2 l=0.45u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 230 2 0 {name=l35 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1060 260 0 0 {name=l36 sig_type=std_logic lab=rin}

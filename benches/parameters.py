@@ -268,8 +268,11 @@ def sinks(levels, seed):
     """Sink currents of every state, each read at the end of its hold once it has settled."""
     sources, ends = sink_sources()
     probes = "i(vfin) i(vfsum)"
+    # csp_out is held too: with in forced the CSP runs open loop, and its output wanders by tens of
+    # microvolts from step to step, which C_F and the chain would add to the currents at in and sum
     body = harness(seed + f"""vfin in 0 {levels['v_in']:.10g}
 vfsum xchan.sum 0 {levels['v_aux0']:.10g}
+vfcsp csp_out 0 {levels['v_q']:.10g}
 vfaux_rst xchan.aux_rst 0 0
 {sources}{OPTIONS}
 """) + f"""

@@ -443,7 +443,8 @@ would make with x's capacitance.
 operating point left it, 0.44 V (the 1 Tohm shunts against the off switch's leakage), and the first
 event dumped 31 pC into in when the switch closed. In the chip the far plate stands at avdd after
 start-up (the start-up timer closes the switch) and after every event. The channel harness sets
-.ic of the far plate to avdd, the level that those leave.
+.ic of the far plate to avdd, the level that those leave. (Replaced by the keeper: see "The far plate
+held, and the neighbours of a 40 pF strip".)
 
 **Switch closed too late.** With the switch closed while csp_out lay under V_th3 (slow low), the
 V_th3 comparator's 4 to 5 ns delay closed it just as the clamp engaged on 20 pC. The switch now closes
@@ -474,6 +475,8 @@ that moved each neighbour's csp_out down 1.56 V, within 20 mV of its V_th1. The 
 at 900 uA (960/1 um, same current density) and the fold sink at 1000 uA, so that the clamp loop's
 current covers the peak: the struck input rises 0.24 V and the neighbours fall 0.97 V. The idle power
 rose from 4.4 to 5.4 mW and the ENC at ff_hot fell from 862 to 850 e (schematic runs at tt and ff_hot).
+(The input runs at 600 uA again beside an NMOS half: see "The far plate held, and the neighbours of a
+40 pF strip".)
 
 **Neighbours of a 40 pF strip.** In the array strip model (benches/xtalk.sp, scratch runs at tt) 20 pC
 on the middle strip left both neighbours without a reset at 10 pF but reset each of them once, with a
@@ -509,6 +512,131 @@ recorded.
 first CI run of the channel with C_S. It stopped at the same point with the 2 ns step. A largest step of
 1 ns, reltol=1e-5, or the event at 0.4 us, where it started before, each passed with the same return to
 1 ns (3.569 us). The bench starts its event at 0.4 us again, the cheapest of the three (205 s).
+
+The far plate held, and the neighbours of a 40 pF strip
+-------------------------------------------------------
+
+The figures of this section come from `signoff sim` of one bench at one corner on the working tree of
+commit 7962667 and the commits after it, or from scratch runs of single-channel decks cut from those
+benches (named as such). CI run 3 (below, in the README) gives the figures of the finished circuit.
+
+**The far plate at rest.** C_S's far plate floated between events, and every bench set it to avdd with
+an initial condition. A keeper, rhigh from the far plate to x, now holds it: x rests within 0.1 uV of
+avdd, held by the lift in triode, and while the switch is closed the keeper is shorted and carries
+nothing. The keeper must win against the largest leakage on the plate, the benches' 1 Tohm shunts
+(3.0 to 3.6 pA), so that the plate rests within 0.25 mV of x, and it must stay far above R_F so that its
+noise is a small part of R_F's: at frequencies above 1/(2 pi R_K C_S), 0.6 kHz, it acts on in as a
+resistor R_K to a quiet node. A first keeper of 30 Mohm (15 R_F) left the plate 0.20, 0.25 and 0.14 mV
+from x at tt, ss_cold and ff_hot (operating points of the channel, scratch decks): no margin at
+ss_cold, where rhigh is at its highest. The keeper is 24 Mohm at tt (7400 um, 12 R_F, as R_F it tracks
+the corners): 0.16, 0.20 and 0.11 mV in the function bench, and 162 e of the 678 e at tt in the enc
+bench. All initial conditions on the far plate are gone from benches/harness.inc, benches/array.inc and
+the decks; every event bench prints far_plate_mv from its operating point, and the row far_plate_rest
+holds the function bench's at 0.25 mV. The loop-gain bench's dc path across C_S is 1 Mohm in its held
+state; in its idle state the keeper holds the plate and no path is added.
+
+**Neighbours of a 40 pF strip, third attempt: the NMOS half.** The struck input rises while the event's
+0.8 mA peak reaches C_S, because the whole peak flows through the clamp into fco and the amplifier must
+sink it through the fold cascode: the class-A input has to turn almost off to hand its current over.
+An NMOS (MNH) now sits beside the fold sink on the fold node, its gate fed from the input through a
+coupling capacitor (CCN) and biased from a one-fiftieth replica (MRN, 6 uA) through 50 Mohm (RBN). As in
+rises, the input PMOS gives up current and the NMOS half draws more, both into the fold cascode, so the
+amplifier's output current is no longer capped at the fold sink's. A start-up switch shorts RBN while
+the start-up timer runs. The input device runs at 600 uA again (960/1 um) and the fold node at 700 uA,
+300 uA of it in the half, so the idle power is 4.41 mW at tt (from 5.36 mW). The schmitt cell's input
+replica follows the input's current density (20 uA in 32 um).
+
+.. list-table:: Struck input's rise, single-channel decks cut from recovery_40p (20 pC on 40 pF) and
+   recovery (10 pF), tt unless named
+   :header-rows: 1
+
+   * - Circuit
+     - 40 pF
+     - 10 pF
+   * - half 1000/0.5 um at 200 uA, 8 pF coupling, fold cascode 50 um
+     - 98 mV
+     - 117 mV
+   * - the same at 300 uA
+     - 89 mV
+     - 105 mV
+   * - half 2000 um at 300 uA, 12.7 pF coupling
+     - 83 mV
+     - 95 mV
+   * - the same with the fold cascode at 200 um
+     - 76 mV (70 at ss_cold, 86 at ff_hot)
+     - 83 mV
+   * - and 19.8 pF coupling
+     - 69 mV
+     - 75 mV
+   * - half with 1 um gates
+     - 83 mV
+     -
+   * - input PMOS 1440 um
+     - 73 mV
+     - 80 mV
+
+At the event's peak the fold cascode carried 0.9 mA and pulled the fold node down to 0.1 V, where the
+half and the fold sink lost their headroom; at 200 um it keeps the fold node above 0.2 V. The half
+follows in with about 0.7 of its swing at the peak, where its gate capacitance has grown. The circuit
+keeps the half at 2000/0.5 um and 300 uA, the fold cascode at 200 um and a 15.9 pF coupling capacitor
+(over six times the half's gate): in the array strip model the struck input rises 71 mV at tt with
+40 pF, each neighbour falls 1.12 V (its V_th1 lies 1.58 V down at tt), and no neighbour resets or
+strobes at any corner with 10 or 40 pF. The margins are 73.9, 54.7 and 51.8 deg at tt (40 pF, 10 pF,
+C_S held) and the ENC 678 e at tt.
+
+**Failure: the reset ended 51 mV short.** With the input back at 600 uA the first recovery run at tt
+ended its reset with csp_out 51 mV under its rest and missed the return row (still outside the band at
+5.1 us). The schmitt cell's replica of the input still ran at the 900 uA input's current density, so
+V_REP, and V_th2 with it, lay 51 mV low. The replica sink now runs 20 uA; the residue 3.1 us after the
+event is under 2 mV, and the return at tt is 3.53 us.
+
+**Failure: a neighbour's csp_out 5 us after the event.** The struck input stays about 5 mV above its rest
+while C_S holds the charge (the clamp's current and the fold cascode near triode), and returns at the
+end of its reset. Through 16 pF that step puts about 80 fC into each neighbour of a 40 pF strip, which
+then decays with R_F C_F: 10.9 mV 5 us after the event at tt, against the 10 mV of xtalk_after, and the
+longer R_F C_F at ss_cold would leave more. Each uA of lift current that the clamp passes lifts the held
+input by about 0.1 mV, and the lift needs only what sink 1 drains while C_S gives back. With a 15 uA lift
+the held input sits 3.1 mV above rest (single-channel deck, 40 pF, tt), and the neighbours read 7.0, 6.0
+and 4.4 mV at tt, ss_cold and ff_hot.
+
+**Failure: the far plate left low after the event.** With the 15 uA lift drawn as half the old device,
+x still lay 2.7 to 4.7 mV under avdd when the reset's slow phase opened the switch, because its last
+approach to avdd runs through the lift's triode resistance with C_S on x: after 20 pC the far plate
+rested 2.7, 3.8 and 1.9 mV below its level (tt, ss_cold, ff_hot, single-channel decks), which C_S would
+hand to the next event within the keeper's 260 us. A PMOS pulling x to avdd whenever slow is high was
+tried and dropped: its channel charge as slow fell on an arm without a reset left the plate 4.5 to 8.3
+mV high. The lift now has its own bias diode (MXD, 80/2 um at 10 uA, four times the ib diode's W/L), so
+that a 120/2 um lift carries 15 uA at an overdrive of 0.15 V: it stays a current source until x is
+near avdd and has the old lift's triode resistance. The plate then rests 1.4, 0.8 and 2.1 mV above its
+level after 20 pC (with the PMOS dummy at 10 um).
+
+**Dummies resized.** The neighbours of a struck strip arm once each, and their switch closes and opens
+within the 35 ns time-out while x stays at rest. With the PMOS dummy at 16 um that left a neighbour's
+plate 1.31, 0.96 and 1.76 mV low (single-channel decks, 0.6 pC, which arms without a reset), and the
+first three-channel runs read 1.15 and 1.22 mV at ff_hot against the 1 mV of xtalk_after_plate. At 10 um
+the same decks give -0.01, +0.04 and -0.10 mV; the dummy is 11 um, and the three-channel runs read 0.37
+to 0.90 mV over the corners and strips.
+
+**Failure: sink states still moving in two mismatch samples.** The parameter run of the sinks forces in
+and sum, so the CSP runs open loop; with the NMOS half and the wider fold cascode its output wandered by
+about 50 uV from step to step, and C_F and the chain turned that into 1 to 6 nA spikes on the forced
+nodes. Two rejection samples at tt failed the 0.2 nA settling check of their first sink state. The run
+now holds csp_out at its rest level as well; the same sample then settles within 0.11 nA in every state.
+
+**Time step too small.** With the first NMOS half (1000 um, fold cascode 50 um) the 40 pF xtalk run at
+tt stopped at 183 ns with a time step too small at a neighbour's d1, as that neighbour's arm fired a
+second time on its csp_out's return through its rest; a 0.5 ns largest step passed. With the 15 uA lift
+drawn as half the old device, the 40 pF run at ss_cold stopped at 2.48 us at ibias_left during the
+struck channel's slow phase. On the final circuit one rejection sample at tt (sample 7, the baseline run
+at code 1) stopped at 2.30 us at ibias, on the edge of the read timer's trigger. The same deck passed
+with 2 pF on ibias, with reltol=1e-4 or with a 1.5 ns largest step, but not with gmin=1e-10: the stops
+follow the time grid more than any one node. The bias cell now holds its gate line, which the seven
+mirrors share, with 5.4 pF: a chip needs it anyway, so that one block's edges, coupled through a
+mirror's drain overlap, do not move the other blocks' currents. The rejection bench then passed at tt
+and all ten samples. The 40 pF xtalk run at ss_cold then stopped at 3.64 us at xleft.ib_csp. Its deck
+passed with reltol=1e-4 (173 s of CPU) and with a 1.5 ns largest step (171 s), and once with its own
+settings and every node saved (132 s). The xtalk bench, whose three channels make the longest runs of
+the sign-off, now takes reltol=1e-4.
 
 Bench run time
 --------------

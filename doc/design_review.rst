@@ -5,8 +5,8 @@ The plan was reviewed twice by reading, before any circuit existed, and the firs
 from its netlists and waveforms. Each finding below names the case that failed, how serious it was, what
 the design does about it, and the run that covers it. Findings R1 to R13 come from the first review, S1 to
 S5 from the second, whose cases were then checked against the circuit as built, 14 to 19 from the
-review of the first cut, and 20 to 28 from the review of the signed-off channel and of the plan for the
-channel in an array. A run named as pending is listed in signoff/pending with its reason.
+review of the first cut, 20 to 28 from the review of the signed-off channel and of the plan for the
+channel in an array, and 29 to 37 from the review of the channel with C_S. A run named as pending is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +244,67 @@ channel in an array. A run named as pending is listed in signoff/pending with it
        channel's at tt and under mismatch and 5 codes above at ff_hot, and the term that moves it is
        not yet carried by the model.
      - rejection and rejection_mismatch (model_null_code printed)
+   * - 29
+     - C_S's far plate floated at rest and every bench set it to avdd with an initial condition; 10 pC
+       read +1.09% with the plate 10 mV lower, and leakage sets that level over an idle second.
+     - serious
+     - A keeper (rhigh, 24 Mohm at tt, 12 R_F) from the far plate to x holds it within 0.16, 0.20 and
+       0.11 mV of x at the operating points of tt, ss_cold and ff_hot. No bench sets the plate.
+     - every event bench prints far_plate_mv from its operating point; row far_plate_rest (function,
+       every corner); planted fault tests/faults/keeper_length.patch
+   * - 30
+     - Array strip model, 40 pF, 20 pC on the middle strip: the struck input rose 0.147 V and each
+       neighbour reset and strobed once (xtalk_resets 4 at every corner).
+     - serious
+     - The input's large-signal transconductance: an NMOS half on the fold node, its gate AC-coupled to
+       in (15.9 pF) and biased from a replica through 50 Mohm, and a fold cascode wide enough for the
+       peak. The struck input rises 71 mV at tt; no neighbour resets or strobes at 10 or 40 pF at any
+       corner. The qualified reset was weighed and not built (design notes).
+     - xtalk (rows xtalk_resets, xtalk_after, xtalk_after_plate, 10 and 40 pF, every corner)
+   * - 31
+     - With C_S the Q0 null moved about 2 codes down, out of the range at ff_hot with 40 pF.
+     - serious
+     - Open: the re-centring of sink 2 is later work. The circuit of findings 29, 30 and 32 moves the
+       null again (10 pF, tt: the channel's null at code 3.6).
+     - rejection and rejection_40p print the nulls at every corner and sample
+   * - 32
+     - The input ran at 900 uA for the clamp loop's peak: idle power 5.36 mW of the 6 mW row.
+     - minor
+     - The NMOS half carries the peak, and the input runs at 600 uA: 4.41 mW at tt.
+     - power (rows power and power_budget)
+   * - 33
+     - CI took 4078 s on 8 cores and 28,400 s of CPU on the CI machine.
+     - serious
+     - The cuts of finding 27. The CI machine passed the channel of commit ec1eac6 in 883 s.
+     - ci_seconds and ci_cpu_seconds printed by .ci/run
+   * - 34
+     - A keeper sized for the kit's junction leakage loses to the benches' 1 Tohm shunts; a 1 Gohm
+       keeper would leave the plate 3.3 mV low.
+     - serious
+     - The keeper is linear (rhigh) at 24 Mohm, between 10 R_F and about 70 Mohm; the loop-gain bench's
+       dc path across C_S is 1 Mohm in its held state.
+     - far_plate_rest; enc (the keeper's part is printed); csp_loop
+   * - 35
+     - A qualified reset's cancel would open the far-plate switch while C_S still held a neighbour's
+       clamp charge, stranding it for the next event.
+     - serious
+     - No qualified reset was built; the neighbours of a 40 pF strip stay above their V_th1 and off
+       their clamp, so their switch opens at the arm's time-out with x at rest. The PMOS dummy was
+       resized so that such an opening leaves the plate within 0.2 mV (single-channel runs).
+     - xtalk reads each neighbour 5 us after the event (xtalk_after: csp_out within 10 mV;
+       xtalk_after_plate: far plate within 1 mV)
+   * - 36
+     - A complementary input with both gates on in and sources on the rails has nothing to set its
+       current.
+     - serious
+     - The NMOS half's gate is AC-coupled (15.9 pF, over 6 C_gs) and biased from a replica through
+       50 Mohm, with a start-up short across the resistor; its drain is on the fold node, so it takes
+       its 300 uA from the fold sink's budget. Its capacitance, noise and bias resistor are in the ENC
+       (678 e at tt, 869 e at ff_hot in a run before the lift's change); the 10 pF loop keeps 54 deg.
+     - enc; csp_loop (csp_phase_margin_10p); power
+   * - 37
+     - The CPU of one polarity leaves nothing for the next steps.
+     - serious
+     - Open: the CPU of this channel's sign-off is printed by .ci/run; the budget for the end state is
+       later work.
+     - ci_cpu_seconds printed by .ci/run

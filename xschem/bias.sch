@@ -60,3 +60,10 @@ C {sg13g2_pr/cap_cpara.sym} 100 150 0 0 {name=C1 model=cparasitic C=40f spicepre
 C {lab_pin.sym} 100 120 0 0 {name=l33 lab=ibias}
 C {lab_pin.sym} 100 180 0 0 {name=l34 lab=avss}
 T {gate line across the channel} 130 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CB model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 370 2 0 {name=l3001 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -200 430 2 0 {name=l3002 sig_type=std_logic lab=avss}
+T {gate line decoupling 5.4 pF: holds the line that
+the seven mirrors share against the kicks of their
+drains, so one block's edges do not move another's
+current; charged in 0.4 us at power-up} -140 380 0 0 0.2 0.2 {}

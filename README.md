@@ -11,8 +11,10 @@ Signals of Deeply Saturated Pre-Amplifiers Connected to Semiconductor Detectors"
  cal_in ──┤├ 1 pF (calinj)
            │
  strip ── in ─┬──┬───────────── csp ─────────────┬──────────────────────────────── csp_out
+              │  │ PMOS input 600 uA ──► fold ◄── NMOS half (gate via 15.9 pF, bias via 50 Mohm)
               │  │ R_F 2 Mohm via SW_F, C_F 1 pF │
-              │  └┤├ C_S 10.8 pF ── switch ── x ◄┤ clamp on fco at vcl
+              │  └┤├ C_S 10.8 pF ── switch ── x ◄┤ clamp on fco at vcl; lift 15 uA on x
+              │         └── keeper 24 Mohm ───┘  │
               │                                  ├── schmitt (V_th1, V_th2, V_th3, vcl) ── rst, slow
            sink 1 (core) ◄── rst, slow           │
                                                  ├── lpf: RC chain ──── C_LPF (core) ──┐ sum
@@ -26,11 +28,16 @@ Signals of Deeply Saturated Pre-Amplifiers Connected to Semiconductor Detectors"
 
 A large event drives csp_out down to the clamp level, 0.13 to 0.18 V under V_th1. There a clamp device on
 the folded cascode's output conducts by itself and steers the amplifier's current out of node x, which a
-30 uA lift otherwise holds at avdd. The far plate of the saturation capacitor C_S follows x through a
+15 uA lift otherwise holds at avdd. The far plate of the saturation capacitor C_S follows x through a
 switch that closes at the arm, so the charge beyond C_F's share moves onto C_S and the input stays a
 virtual ground: from 100 ns after a 20 pC event's start, in stays within 10 mV of rest. As sink 1 drains,
 x climbs back to avdd, C_S returns to the charge it joined with, and csp_out ramps up from the clamp. The
-switch opens in the slow phase of the reset, so both of its charge steps land inside the reset.
+switch opens in the slow phase of the reset, so both of its charge steps land inside the reset. Between
+events a 24 Mohm keeper holds the far plate at x's rest level against leakage, so no event finds C_S
+with a charge of its own. While the event's 0.8 mA peak reaches C_S, the input PMOS gives up its current
+and an NMOS half, whose gate follows in through a coupling capacitor, draws more, both into the folded
+cascode: the struck input rises about 70 mV, so that a neighbouring strip in an array takes too little
+charge to reset.
 
 A reset drains both sinks at 10 uA until csp_out climbs past V_th3, 330 mV below V_th2. From there a tenth
 of each sink runs until csp_out reaches V_th2, just below the resting level, so the stop no longer depends
@@ -42,14 +49,14 @@ one busy pulse.
 
 | Cell | Contents | avdd current (tt) |
 |---|---|---|
-| csp | PMOS input (960/1 um, 900 uA) with a PMOS cascode, NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (30 uA, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim | 1.20 mA |
-| schmitt | replicas of the CSP input, follower and floor, one rhigh ladder for V_th1, V_th2, V_th3 and the clamp gate vcl (0.30 of the swing), three comparators and a latch | 214 uA |
+| csp | PMOS input (960/1 um, 600 uA) with a PMOS cascode, NMOS half on the fold node (2000/0.5 um, 300 uA, gate AC-coupled to in by 15.9 pF and biased from a replica through 50 Mohm), NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (15 uA from its own low-overdrive bias, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim, a 24 Mohm keeper from the far plate to x | 0.92 mA |
+| schmitt | replicas of the CSP input (at its current density), follower and floor, one rhigh ladder for V_th1, V_th2, V_th3 and the clamp gate vcl (0.30 of the swing), three comparators and a latch | 204 uA |
 | core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) |
 | sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 22 uA |
 | lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 54 uA |
 | integrator | two-stage op-amp with PMOS inputs at V_AUX0 = 0.64 V, C_AUX 14 pF, SW_AUX | 220 uA |
 | hold | two 2 pF hold capacitors behind T-switches, StrongARM with PMOS inputs (400 um2 each), set-reset latch | 12.5 uA |
-| bias | seven 10 uA NMOS mirror outputs from ibias | 0 |
+| bias | seven 10 uA NMOS mirror outputs from ibias, 5.4 pF on their shared gate line | 0 |
 | ctrl | sink enables, SW_F and SW_AUX control, arm time-out (35 ns), read strobe (0.6 us after the reset), SW_AUX closing (1.0 us), dvdd level shifters | 10 uA |
 | calinj | 1 pF cap_cmim from cal_in to in | 0 |
 
@@ -110,8 +117,9 @@ the transistors at the code it finds. doc/datasheet.rst is the channel's referen
 benches/array.inc places three channels on three strips side by side, each of capacitance C (10 or 40 pF)
 with 0.4 C to each neighbour and 0.2 C to the backplane, the outer strips' far sides to ground, each with
 its own bias source and bench surroundings. benches/xtalk.sp strikes the middle strip with 20 pC and
-counts the neighbours' resets and read strobes until the middle channel's strobe, in one run for each
-strip capacitance (10 and 40 pF, the row's condition cstrip).
+counts the neighbours' resets, read strobes and busy pulses over 5 us, then reads each neighbour's
+csp_out and far plate 5 us after the event against their levels at rest, in one run for each strip
+capacitance (10 and 40 pF, the row's condition cstrip).
 benches/xtalk_shared.sp reads a neighbour's flat-top for 10 pC at the instant of 20 pC on the middle strip
 against its 10 pC alone, at 10 pF.
 

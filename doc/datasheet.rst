@@ -51,8 +51,19 @@ folded cascode's output conducts by itself and steers the amplifier's current ou
 of the saturation capacitor C_S (10.8 pF) follows x through a switch that closes at the arm, so the charge
 beyond C_F's share moves onto C_S while the input stays a virtual ground. As sink 1 drains, x returns to
 avdd, C_S gives its charge back, and csp_out ramps up from the clamp. The switch opens in the slow end of
-the reset, so both of its charge steps fall inside the reset and are drained with the event. C_S adds only
-its bottom plate's parasitic to the input at rest.
+the reset, so both of its charge steps fall inside the reset and are drained with the event. Between events
+a keeper (rhigh, 24 Mohm at tt) from the far plate to x holds the plate at x's rest level, within 0.25 mV
+against leakage, so that every event finds C_S with the charge of its rest; above 0.6 kHz the keeper acts
+on the input as a 24 Mohm resistor to a quiet node, a twelfth of R_F's noise current squared. A lift of
+15 uA, biased at a 0.15 V overdrive from a diode of its own, brings x back to avdd before the switch
+opens.
+
+While the event's charge arrives, the whole current that C_S takes flows through the clamp into the
+folded cascode. The input PMOS (600 uA) gives up its current as in rises, and an NMOS half beside the
+fold sink (300 uA at rest), whose gate follows in through a 15.9 pF capacitor and is biased from a
+one-fiftieth replica through 50 Mohm, draws more, so the amplifier's output current is not capped at the
+fold sink's. 20 pC on a 40 pF strip lifts the struck input about 70 mV during the event's rise, and
+from 100 ns after the event's start the input stays within a few mV of rest until the reset ends.
 
 The trim sets I_res2 = I_res1 (1 + 0.01 (code - 7.5)) nominally. Inside the channel at tt the ratio runs
 from 0.912 at code 0 to 1.062 at code 15 in steps of 0.99 to 1.03%.
@@ -153,8 +164,11 @@ On a strip detector most of a strip's capacitance is to its neighbours, and each
 that capacitance times the struck input's movement. The benches model three strips side by side, each of
 capacitance C (10 or 40 pF), with 0.4 C to each neighbour and 0.2 C to the backplane, each on its own
 channel (benches/array.inc). Because C_S holds the struck input, the neighbours see only its movement
-during the event's rise, while the input device is turned off by the 0.8 mA peak of 20 pC. The figures are
-in the results below (xtalk_resets, xtalk_shared).
+during the event's rise, about 70 mV with 40 pF strips, and the few mV by which it stands above rest
+while C_S holds the charge, which it gives back at the reset's end. Each neighbour of a struck strip arms
+once (one busy pulse of 35 ns) and neither resets nor strobes, with 10 or 40 pF strips at every corner;
+5 us after the event its csp_out and far plate are back near rest. The figures are in the results below
+(xtalk_resets, xtalk_after, xtalk_after_plate, xtalk_shared).
 
 Calibration logic
 -----------------

@@ -636,7 +636,12 @@ mirror's drain overlap, do not move the other blocks' currents. The rejection be
 and all ten samples. The 40 pF xtalk run at ss_cold then stopped at 3.64 us at xleft.ib_csp. Its deck
 passed with reltol=1e-4 (173 s of CPU) and with a 1.5 ns largest step (171 s), and once with its own
 settings and every node saved (132 s). The xtalk bench, whose three channels make the longest runs of
-the sign-off, now takes reltol=1e-4.
+the sign-off, now takes reltol=1e-4. CI run 3 (a clean clone of commit 28d466f) then stopped the inl
+bench's 2 pC run at ss_cold at 0.68 us, on ibias again, just as the schmitt cell's V_th2 comparator
+flipped its latch at the reset's end. That run passed with reltol=1e-4 (140 s of CPU for the seven
+charges) and with 5 fF on the latch's and comparators' output nodes (122 s). The schmitt cell, drawn
+from its schematic, had no wire load on those nodes; it now has 5 fF on each (set, clr, q, qb, above3,
+slow_b), and the event benches keep reltol=2e-4.
 
 Bench run time
 --------------

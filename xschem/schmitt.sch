@@ -313,3 +313,22 @@ C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=C4 model=cap_cmim w=58e-6 l=58e-6 
 C {lab_pin.sym} 360 2490 2 0 {name=l202 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 360 2550 2 0 {name=l203 sig_type=std_logic lab=avss}
 T {tap decoupling} 320 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 2500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 2470 2 0 {name=l4001 sig_type=std_logic lab=set}
+C {lab_pin.sym} 2300 2530 2 0 {name=l4002 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 2420 2500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2420 2470 2 0 {name=l4003 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 2420 2530 2 0 {name=l4004 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 2540 2500 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2540 2470 2 0 {name=l4005 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2540 2530 2 0 {name=l4006 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 2660 2500 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2660 2470 2 0 {name=l4007 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2660 2530 2 0 {name=l4008 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 2780 2500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2780 2470 2 0 {name=l4009 sig_type=std_logic lab=above3}
+C {lab_pin.sym} 2780 2530 2 0 {name=l4010 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 2900 2500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2900 2470 2 0 {name=l4011 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 2900 2530 2 0 {name=l4012 sig_type=std_logic lab=avss}
+T {wire loads of the comparators' outputs and the latch, 5 fF each} 2300 2580 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@
 .csparam tbase={tev-2n}
 .csparam tstart={tev}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(csp_out)
 foreach charge 0.1e-12 0.2e-12 0.3e-12 0.4e-12 0.5e-12 0.6e-12 0.7e-12 0.8e-12

@@ -17,7 +17,7 @@ icref 0 cref pwl(0 0 10n 0 60n {2*ctest/100n} 110n 0)
 xcref cref 0 cap_cmim w={caux_w} l={caux_l}
 vtrip trip 0 {0.75*vdd}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(aux_out) v(xchan.strobe) v(xchan.aux_rst) v(busy) v(cref) v(trip) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 stop when v(xchan.strobe) > trip

@@ -8,7 +8,7 @@
 .csparam tstart={tev}
 vtrip trip 0 {0.75*vdd}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(aux_out) v(xchan.strobe) v(trip)
 foreach charge 2e-12 5e-12 8e-12 11e-12 14e-12 17e-12 20e-12

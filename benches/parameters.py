@@ -18,7 +18,7 @@ UNTRIMMED = 8
 
 # accuracy of the parameter runs, the same as the event benches'; a largest step of 5 ns leaves the
 # edges to the truncation error control
-OPTIONS = ".option method=gear reltol=2e-4"
+OPTIONS = ".option method=gear reltol=1e-4"
 
 # chain and clamp run: SW_AUX opens, a test charge leaves sum, then the strip event, the calibration
 # step and last a 20 pC event that the clamp holds, read while C_S holds its charge

@@ -8,7 +8,7 @@
 * 0.1 us past the return row's 5 us
 .csparam tend={tev+5.1u}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(csp_out) v(event) v(xchan.rst) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 save v(in) v(xchan.xcsp.d1) v(avdd) v(xchan.xcsp.fco) v(xchan.xcsp.rsw) v(xchan.xcsp.swm) v(xchan.xcsp.gsw) v(xchan.xcsp.vmid) v(xchan.xcsp.fb_off) v(xchan.xcsp.st) v(xchan.y1) v(xchan.xsinkbias.vcas2) v(xchan.cg) v(xchan.xcore.x1)

@@ -4,7 +4,7 @@
 .param q1=20p cstrip=40p tev=0.4u
 .csparam tend={tev+5.1u}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(csp_out) v(event) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 * the run ends 0.1 us past the return row's 5 us

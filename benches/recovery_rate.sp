@@ -12,7 +12,7 @@ ipile 0 det pwl(0 0 {tpile} 0 {tpile+25n} {qpile/25n} {tpile+50n} 0)
 .csparam tbefore2={tsecond-2n}
 .csparam tstop={tsecond+5.1u}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 save v(csp_out) v(aux_out) v(xchan.strobe) v(second) v(xchan.xcsp.fs) v(xchan.xcsp.x)
 tran 2n $&tstop

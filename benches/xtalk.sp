@@ -12,7 +12,6 @@
 .csparam tstop={tev+5.02u}
 .csparam strip_pf={cstrip*1e12}
 
-* reltol 1e-4: with 2e-4 two 40 pF runs at ss_cold stopped with a time step too small on a bias node
 .option method=gear reltol=1e-4
 .control
 save v(in_mid) v(xmid.strobe) v(csp_out_left) v(csp_out_right) v(busy_left) v(busy_right)

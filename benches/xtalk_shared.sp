@@ -8,7 +8,7 @@
 .csparam near_top={0.9*vdd}
 .csparam tbase={tev-2n}
 
-.option method=gear reltol=2e-4
+.option method=gear reltol=1e-4
 .control
 * 10 pC on the left strip alone
 * the stop needs its node saved, and a 10 ns largest step stalls at ss_cold

@@ -641,7 +641,15 @@ bench's 2 pC run at ss_cold at 0.68 us, on ibias again, just as the schmitt cell
 flipped its latch at the reset's end. That run passed with reltol=1e-4 (140 s of CPU for the seven
 charges) and with 5 fF on the latch's and comparators' output nodes (122 s). The schmitt cell, drawn
 from its schematic, had no wire load on those nodes; it now has 5 fF on each (set, clr, q, qb, above3,
-slow_b), and the event benches keep reltol=2e-4.
+slow_b). CI run 4 (a clean clone of commit 619a555) then lost two runs: the parameter run of the
+hold in rejection sample 9 at tt stopped at 75 ns on ibias (that deck passed with reltol=1e-4, with
+chgtol=1e-16, without the bias cell's 5.4 pF, or with the NMOS half's gate tied to its replica through
+100 kohm: again the grid more than any node), and the loop-gain bench's operating point with C_S held
+failed at ss_cold, where the fallback transient settled the far plate switch's latch with the switch
+open, so that no crossing was found. The loop-gain bench now holds that latch clear in its held state,
+as the circuit holds it from the arm to the reset's slow phase, and its operating point converges
+directly. Every event bench and parameter run is back at reltol=1e-4, the tolerance that signoff
+sets, at the cost of CPU that CI run 5 gives.
 
 Bench run time
 --------------
@@ -962,7 +970,8 @@ is one trim step from the code. inl became a command bench, so its seven charges
 operating point at rest. The xtalk bench runs each strip capacitance as a run of its own (the row's
 condition cstrip), so the two three-channel runs go side by side.
 
-**Time steps and tolerances.** The event benches take reltol=2e-4 where they took 1e-4 from the
+**Time steps and tolerances.** (Reversed on the circuit with the NMOS half: the benches are back at
+reltol=1e-4, see "Time step too small" above.) The event benches took reltol=2e-4 where they took 1e-4 from the
 configuration, and keep their 2 ns largest step. A CI run with 5 ns steps (commit 3f13803, scratch)
 took 8,714 s of CPU but lost six runs to a time step too small at ibias: two recovery samples, the
 recovery_rate run at ff_hot, the 40 pF xtalk run at tt and two runs of the C_AUX fault's function bench.

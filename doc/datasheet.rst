@@ -236,11 +236,11 @@ trimmed as the row sees them.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit 3099539
-(CI run 2), with the core extracted from its layout and the other cells simulated from their schematics,
-except where the source column says otherwise. The neighbours of a 40 pF strip reset, which
-signoff/pending lists. The logic's figures do not depend on a process corner and stand under tt. The
-curves below were drawn from the CI run of commit 3dc064f, before C_S, and were not redrawn.
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit f96c95a
+(CI run 5), with the core extracted from its layout and the other cells simulated from their schematics,
+except where the source column says otherwise. The logic's figures do not depend on a process corner and
+stand under tt. The curves below were drawn from the CI run of commit 3dc064f, before C_S, and were not
+redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -254,111 +254,111 @@ curves below were drawn from the CI run of commit 3dc064f, before C_S, and were 
      - Source
    * - Flat-top at 10 pC, V_FT
      - 
-     - 0.711 V
-     - 0.646 V
-     - 0.790 V
+     - 0.712 V
+     - 0.647 V
+     - 0.791 V
      - transistors, core extracted
    * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
      - at most 10%
-     - 0.57%
-     - 0.61%
-     - 0.60%
+     - 0.44%
+     - 0.51%
+     - 0.41%
      - transistors, core extracted
    * - INL, 2 to 20 pC
      - at most 1% FS
-     - 0.037%
-     - 0.028%
-     - 0.060%
+     - 0.034%
+     - 0.024%
+     - 0.066%
      - transistors, core extracted
    * - Rejection of 1 pC under 10 pC, at the model's code
      - at least 95%
-     - 98.61%
-     - 99.56%
-     - 97.82%
+     - 98.18%
+     - 97.41%
+     - 97.48%
      - transistors at the model's code
    * - Rejection under mismatch, 10 samples
      - at least 95%
-     - 97.85 to 99.59%
+     - 97.53% to 99.83%
      - 
      - 
      - transistors at each sample's model code
    * - Rejection at code 8
      - printed
-     - 96.46%
-     - 98.33%
-     - 94.53%
+     - 95.02%
+     - 97.07%
+     - 93.09%
      - transistors, core extracted
    * - Rejection on aux_out's level above its quiet value
      - printed
-     - 99.67%
-     - 99.81%
-     - 99.79%
+     - 97.58%
+     - 98.11%
+     - 95.97%
      - transistors at the model's code
    * - CSP gain nonlinearity, 0 to 0.8 pC
      - at most 1%
+     - 0.248%
+     - 0.267%
      - 0.234%
-     - 0.329%
-     - 0.363%
      - transistors, core extracted
    * - ENC, 10 pF, CR-RC2 with 1 us
      - at most 1000 e
-     - 661 e
-     - 534 e
-     - 850 e
+     - 678 e
+     - 546 e
+     - 869 e
      - transistors, .noise estimate
    * - Return after 20 pC
      - at most 5 us
-     - 3.52 us
-     - 3.57 us
-     - 3.43 us
+     - 3.56 us
+     - 2.44 us
+     - 3.48 us
      - transistors, core extracted
    * - Return under mismatch, 10 samples
      - at most 5 us
-     - 3.46 to 3.57 us
+     - 3.50 us to 3.64 us
      - 
      - 
      - transistors, core extracted
    * - Return after 20 pC, 40 pF strip
      - at most 5 us
+     - 3.56 us
+     - 3.62 us
      - 3.50 us
-     - 3.57 us
-     - 3.44 us
      - transistors, core extracted
    * - Return of 20 pC 10 us after 20 pC
      - at most 5 us
-     - 3.52 us
-     - 3.58 us
-     - 3.43 us
+     - 3.56 us
+     - 3.61 us
+     - 3.48 us
      - transistors, core extracted
    * - Flat-top of 20 pC 10 us after 20 pC, against the first
      - at most 0.2%
-     - 0.004%
-     - 0.040%
-     - 0.015%
+     - 0.027%
+     - 0.039%
+     - 0.066%
      - transistors, core extracted
    * - Input from 100 ns after a 20 pC event's start to the reset's end
      - at most 20 mV
-     - 6.3 mV
-     - 5.3 mV
-     - 8.1 mV
+     - 3.8 mV
+     - 3.1 mV
+     - 4.8 mV
      - transistors, core extracted
    * - CSP phase margin, 40 pF
      - at least 55 deg
-     - 72.5 deg
-     - 73.3 deg
-     - 72.6 deg
+     - 73.9 deg
+     - 74.2 deg
+     - 73.7 deg
      - transistors, loop gain
    * - CSP phase margin, 10 pF
      - at least 45 deg
-     - 54.4 deg
-     - 54.0 deg
-     - 54.4 deg
+     - 54.7 deg
+     - 53.6 deg
+     - 55.5 deg
      - transistors, loop gain
    * - CSP phase margin with C_S held, worse of 10 and 40 pF
      - at least 45 deg
-     - 64.3 deg
-     - 63.4 deg
-     - 65.5 deg
+     - 51.8 deg
+     - 52.0 deg
+     - 53.0 deg
      - transistors, loop gain
    * - Integrator phase margin, worse of SW_AUX open and closed
      - at least 45 deg
@@ -368,27 +368,27 @@ curves below were drawn from the CI run of commit 3dc064f, before C_S, and were 
      - transistors, loop gain
    * - Supply power, idle
      - at most 6 mW
-     - 5.36 mW
+     - 4.41 mW
      - 
      - 
      - transistors, transient
    * - Idle after the supply ramp
      - at most 50 us
-     - 9.2 us
-     - 17.1 us
-     - 3.7 us
+     - 8.6 us
+     - 16.4 us
+     - 5.6 us
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 1 us old, own search
      - at least 95%
+     - 99.64%
      - 99.74%
-     - 99.90%
-     - 99.77%
+     - 98.70%
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 0.1 us old
      - 95% (stretch)
-     - 98.94%
-     - 97.18%
-     - 99.00%
+     - 99.95%
+     - 98.24%
+     - 98.22%
      - transistors, core extracted
    * - busy pulses per event
      - exactly 1
@@ -398,22 +398,46 @@ curves below were drawn from the CI run of commit 3dc064f, before C_S, and were 
      - transistors, core extracted
    * - Input stress during 20 pC
      - at most 3.6 V
-     - 2.70 V
-     - 2.39 V
-     - 3.03 V
+     - 2.74 V
+     - 2.42 V
+     - 3.06 V
      - transistors, core extracted
    * - Neighbours' resets and strobes, 20 pC on the middle strip, 10 and 40 pF
      - 0
-     - 0 and 4
-     - 0 and 4
-     - 0 and 4
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
      - array strip model, three channels
    * - Neighbour's flat-top for 10 pC beside 20 pC, 10 pF
      - at most 1%
-     - 0.026%
-     - 0.021%
+     - 0.039%
+     - 0.035%
      - 0.053%
      - array strip model, three channels
+   * - Neighbours' csp_out 5 us after 20 pC on the middle strip, 10 and 40 pF
+     - at most 10 mV
+     - 1.6 and 7.0 mV
+     - 1.3 and 6.0 mV
+     - 1.0 and 4.4 mV
+     - array strip model, three channels
+   * - Neighbours' far plate 5 us after 20 pC on the middle strip, 10 and 40 pF
+     - at most 1 mV
+     - 0.50 and 0.83 mV
+     - 0.37 and 0.90 mV
+     - 0.72 and 0.69 mV
+     - array strip model, three channels
+   * - Far plate from x at the operating point
+     - at most 0.25 mV
+     - 0.16 mV
+     - 0.20 mV
+     - 0.11 mV
+     - transistors, operating point
+   * - Supply power, idle, project budget
+     - at most 4.5 mW
+     - 4.41 mW
+     - 
+     - 
+     - transistors, transient
    * - Held flat-top drift over 120 us
      - at most 0.2 mV
      - 0.0033 mV
@@ -440,15 +464,15 @@ curves below were drawn from the CI run of commit 3dc064f, before C_S, and were 
      - core extracted alone
    * - Model flat-top at 10 pC
      - 
-     - 0.708 V
-     - 0.644 V
-     - 0.786 V
+     - 0.715 V
+     - 0.650 V
+     - 0.795 V
      - model, parameters from the channel
    * - Model against transistors at 10 pC
      - at most 2%
-     - 0.49%
-     - 0.39%
      - 0.45%
+     - 0.49%
+     - 0.52%
      - model and transistors
    * - Calibration bench failures
      - 0
@@ -487,13 +511,10 @@ curves below were drawn from the CI run of commit 3dc064f, before C_S, and were 
      - 
      - layout
 
-The flat-top error is 0.57 to 0.61% where CI run 1 gave 0.07 to 0.45%, on the same circuit: the function
-bench now reads its C_AUX test capacitor from a known charge, where the integral of a voltage ramp's
-current had read it 0.43% high at tt.
-
-The calibration search on the model ends at codes 6, 6 and 5 at tt, ss_cold and ff_hot, where the
-channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0, and at codes 3 to 8 over the mismatch
-samples, about 2 codes above each sample's null. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
+The calibration search on the model ends at codes 2, 3 and 0 at tt, ss_cold and ff_hot, where the
+channel's own null of the 10 pC Q0 term lies at 3.6, 5.3 and 2.1, and at codes 0 to 4 over the mismatch
+samples, whose nulls lie at 1.8 to 5.5. With a 40 pF strip the null lies at 0.7, 1.8 and -1.1; at ff_hot
+it is outside the trim range, and the search stops at code 0. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
 synthesised logic held 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
 
 Model
@@ -517,47 +538,47 @@ delays and the ctrl timings are design values.
      - ss_cold
      - ff_hot
    * - C_F, charge over the csp_out step
-     - 1.042 pF
-     - 1.140 pF
-     - 0.947 pF
+     - 1.070 pF
+     - 1.167 pF
+     - 0.972 pF
    * - C_LPF
-     - 1.015 pF
-     - 1.115 pF
-     - 0.915 pF
+     - 1.004 pF
+     - 1.105 pF
+     - 0.904 pF
    * - C_AUX
-     - 13.97 pF
-     - 15.37 pF
-     - 12.56 pF
+     - 13.82 pF
+     - 15.22 pF
+     - 12.42 pF
    * - R_F
-     - 2.12 Mohm
-     - 3.04 Mohm
-     - 1.36 Mohm
+     - 2.049 Mohm
+     - 2.870 Mohm
+     - 1.343 Mohm
    * - I_res1
-     - 9.30 uA
-     - 9.17 uA
-     - 9.43 uA
+     - 9.297 uA
+     - 9.166 uA
+     - 9.425 uA
    * - I_res2/I_res1 at code 8
      - 0.9922
      - 0.9921
      - 0.9926
    * - V_Q, V_th1, V_th2, V_th3
-     - 3.056, 1.481, 3.050, 2.716 V
-     - 2.782, 1.455, 2.778, 2.496 V
-     - 3.325, 1.495, 3.312, 2.925 V
+     - 3.108, 1.498, 3.099, 2.758 V
+     - 2.831, 1.471, 2.823, 2.535 V
+     - 3.380, 1.515, 3.367, 2.973 V
    * - V_AUX0
      - 0.643 V
      - 0.691 V
      - 0.595 V
    * - Chain delay
-     - 9.76 ns
-     - 11.68 ns
-     - 8.04 ns
+     - 9.8 ns
+     - 11.7 ns
+     - 8.0 ns
    * - Hold offset
-     - +0.04 mV
-     - -0.04 mV
-     - +0.04 mV
+     - -0.039 mV
+     - 0.039 mV
+     - 0.039 mV
    * - Held-node drift
-     - -0.093 mV/100 us
+     - -0.094 mV/100 us
      - -0.090 mV/100 us
      - -0.055 mV/100 us
 

@@ -125,91 +125,96 @@ against its 10 pC alone, at 10 pF.
 
 ## Results
 
-All figures come from the signoff run of .ci/run on a clean clone of commit 3099539 (CI run 2), with the
-core extracted from its layout and every other cell simulated from its schematic. The commits after it
-change only the documents. The corners are the specification's conditions: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Mismatch rows use 10 fixed seeds at
-tt. Rows marked project are the project's own. The model rows compare the real-number model with the
-transistors, and the logic and flow rows come from Icarus and the stock OpenROAD flow, which no corner
-changes. The xtalk rows come from the array strip model.
+All figures come from the signoff run of .ci/run on a clean clone of commit f96c95a (CI run 5), with the
+core extracted from its layout and every other cell simulated from its schematic. The corners are the
+specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
+85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
+The model rows compare the real-number model with the transistors, and the logic and flow rows come from
+Icarus and the stock OpenROAD flow, which no corner changes. The xtalk rows come from the array strip
+model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: flat-top error at 10 pC | at most 10% | 0.57% |  |  | met |
-| function | at most 10% | 0.57% | 0.61% | 0.60% | met |
-| inl, 2 to 20 pC | at most 1% FS | 0.037% | 0.028% | 0.060% | met |
-| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.61% | 99.56% | 97.82% | met |
-| rejection_untrimmed (code 8) | printed | 96.46% | 98.33% | 94.53% |  |
-| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.234% | 0.329% | 0.363% | met |
-| enc, 10 pF, CR-RC2 1 us | at most 1000 e | 661 e | 534 e | 850 e | met |
-| return after 20 pC | at most 5 us | 3.52 us | 3.57 us | 3.43 us | met |
-| csp_phase_margin, 40 pF | at least 55 deg | 72.5 deg | 73.3 deg | 72.6 deg | met |
-| csp_phase_margin_10p | at least 45 deg | 54.4 deg | 54.0 deg | 54.4 deg | met |
+| function_typical: flat-top error at 10 pC | at most 10% | 0.44% |  |  | met |
+| function | at most 10% | 0.44% | 0.51% | 0.41% | met |
+| inl, 2 to 20 pC | at most 1% FS | 0.034% | 0.024% | 0.066% | met |
+| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.18% | 97.41% | 97.48% | met |
+| rejection_untrimmed (code 8) | printed | 95.02% | 97.07% | 93.09% |  |
+| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.248% | 0.267% | 0.234% | met |
+| enc, 10 pF, CR-RC2 1 us | at most 1000 e | 678 e | 546 e | 869 e | met |
+| return after 20 pC | at most 5 us | 3.56 us | 2.44 us | 3.48 us | met |
+| csp_phase_margin, 40 pF | at least 55 deg | 73.9 deg | 74.2 deg | 73.7 deg | met |
+| csp_phase_margin_10p | at least 45 deg | 54.7 deg | 53.6 deg | 55.5 deg | met |
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
-| power, idle | at most 6 mW | 5.36 mW |  |  | met |
-| startup, idle after the supply ramp | at most 50 us | 9.2 us | 17.1 us | 3.7 us | met |
-| model_agreement, model against transistors at 10 pC | at most 2% | 0.49% | 0.39% | 0.45% | met |
+| power, idle | at most 6 mW | 4.41 mW |  |  | met |
+| startup, idle after the supply ramp | at most 50 us | 8.6 us | 16.4 us | 5.6 us | met |
+| model_agreement, model against transistors at 10 pC | at most 2% | 0.45% | 0.49% | 0.52% | met |
 | logic_bench, failed checks | 0 | 0 |  |  | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
 | flow_violations | 0 | 0 |  |  | met |
 | flow_slack_slow, 5% derate | at least 0 ns | 0.373 ns |  |  | met |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
-| return_40p, 40 pF strip (project) | at most 5 us | 3.50 us | 3.57 us | 3.44 us | met |
-| rejection_40p, baseline 1 us old (project) | at least 95% | 99.74% | 99.90% | 99.77% | met |
-| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 98.94% | 97.18% | 99.00% | met |
-| input_stress (project) | at most 3.6 V | 2.70 V | 2.39 V | 3.03 V | met |
+| return_40p, 40 pF strip (project) | at most 5 us | 3.56 us | 3.62 us | 3.50 us | met |
+| rejection_40p, baseline 1 us old (project) | at least 95% | 99.64% | 99.74% | 98.70% | met |
+| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.95% | 98.24% | 98.22% | met |
+| input_stress (project) | at most 3.6 V | 2.74 V | 2.42 V | 3.06 V | met |
 | hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
-| in_hold, 20 pC, 10 pF (project) | at most 20 mV | 6.3 mV | 5.3 mV | 8.1 mV | met |
-| csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 64.3 deg | 63.4 deg | 65.5 deg | met |
-| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.52 us | 3.58 us | 3.43 us | met |
-| return_rate_flat_top, against the first (project) | at most 0.2% | 0.004% | 0.040% | 0.015% | met |
-| xtalk_resets, neighbours of 20 pC, 10 and 40 pF (project) | 0 | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | 0 at 10 pF, 4 at 40 pF | unmet at 40 pF, pending |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.026% | 0.021% | 0.053% | met |
-| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.85% to 99.59% | | | met |
-| return_mismatch, 10 samples | at most 5 us | 3.46 us to 3.57 us | | | met |
+| in_hold, 20 pC, 10 pF (project) | at most 20 mV | 3.8 mV | 3.1 mV | 4.8 mV | met |
+| csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 51.8 deg | 52.0 deg | 53.0 deg | met |
+| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.56 us | 3.61 us | 3.48 us | met |
+| return_rate_flat_top, against the first (project) | at most 0.2% | 0.027% | 0.039% | 0.066% | met |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.039% | 0.035% | 0.053% | met |
+| far_plate_rest, far plate from x at the operating point (project) | at most 0.25 mV | 0.16 mV | 0.20 mV | 0.11 mV | met |
+| power_budget, idle (project) | at most 4.5 mW | 4.41 mW |  |  | met |
+| xtalk_resets, neighbours of 20 pC, resets and strobes (project) | 0 | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | met |
+| xtalk_after, neighbour's csp_out 5 us after (project) | at most 10 mV | 1.6 mV at 10 pF, 7.0 mV at 40 pF | 1.3 mV at 10 pF, 6.0 mV at 40 pF | 1.0 mV at 10 pF, 4.4 mV at 40 pF | met |
+| xtalk_after_plate, neighbour's far plate 5 us after (project) | at most 1 mV | 0.50 mV at 10 pF, 0.83 mV at 40 pF | 0.37 mV at 10 pF, 0.90 mV at 40 pF | 0.72 mV at 10 pF, 0.69 mV at 40 pF | met |
+| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.53% to 99.83% | | | met |
+| return_mismatch, 10 samples | at most 5 us | 3.50 us to 3.64 us | | | met |
+
 | core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
-The flat-top error rose from 0.12, 0.45 and 0.07% in CI run 1 because the function bench now measures
-its C_AUX test capacitor with a known charge: the integral of a 10 ns voltage ramp's current had read it
-0.43% high at tt (doc/design_notes.rst, Sign-off CPU). The circuit is the same.
-
-The channel's configuration ends in SIGNOFF OPEN, because the row xtalk_resets and the items in
-signoff/pending are open, and the core's ends in SIGNOFF PASS (DRC, LVS, extraction, core_trim and the
-planted layout fault). Only a run whose last line reads SIGNOFF PASS is signed off. The four planted faults
+The channel's configuration and the core's both end in SIGNOFF PASS (the core: DRC, LVS, extraction,
+core_trim and the planted layout fault); signoff/pending lists the pile-up pin and the crossings as not
+built or not rerun. Only a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
 of the channel are caught: the CSP's pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function,
-a reversed decision in the search by logic_bench, and a 5 um gate on the clamp by csp_phase_margin_cs.
+a reversed decision in the search by logic_bench, a 5 um gate on the clamp by csp_phase_margin_cs, and a
+keeper ten times too long by far_plate_rest.
 
-The model's flat-top at 10 pC is 0.708, 0.644 and 0.786 V at tt, ss_cold and ff_hot, against 0.711, 0.646
-and 0.790 V from the transistors. The calibration search on the model ends at codes 6, 6 and 5, where the
-channel's own null of the 10 pC Q0 term lies at 4.7, 6.4 and 3.0 and the model's own at 6.7, 6.1 and 7.9,
-and at codes 3 to 8 over the 10 mismatch samples, about 2 codes above each sample's own null (2.2 to 7.2).
-With C_S the nulls moved about 2 codes down, and with a 40 pF strip the null lies at 2.8, 4.1 and -0.2;
-re-centring sink 2 was not done. On aux_out's level above its quiet value the trimmed rejection is 99.7%,
-99.8% and 99.8%, and C_AUX holds -0.7, +0.2 and -1.5 mV at the event.
+The model's flat-top at 10 pC is 0.715, 0.650 and 0.795 V at tt, ss_cold and ff_hot, against 0.712, 0.647
+and 0.791 V from the transistors. The calibration search on the model ends at codes 2, 3 and 0, where the
+channel's own null of the 10 pC Q0 term lies at 3.6, 5.3 and 2.1 and the model's own at 3.1, 2.8 and 4.3,
+and at codes 0 to 4 over the 10 mismatch samples, whose own nulls lie at 1.8 to 5.5. With a 40 pF strip
+the null (baseline 1 us old) lies at 0.7, 1.8 and -1.1, so at ff_hot it is outside the trim range; the
+nulls moved about one code further down with the NMOS half and the 600 uA input, and re-centring sink 2
+is later work. Rejection stays above the 95% rows everywhere; the 98% stretch of rejection is missed at
+ss_cold (97.41%) and ff_hot (97.48%). On aux_out's level above its quiet value the trimmed rejection is
+97.6%, 98.1% and 96.0%, and C_AUX holds -0.4, +0.4 and -1.1 mV at the event.
 
-With C_S the struck input stays within 8.1 mV of rest from 100 ns after a 20 pC event's start, and rises
-at most 0.24, 0.21 and 0.32 V (10 pF) during the event's rise, while the input device is turned off by the
-0.8 mA peak. The neighbours of a 10 pF strip fall 0.97, 0.79 and 1.37 V and neither resets. The ENC is
-dominated by R_F. The start-up figure is set by the start-up timer, which closes the far plate switch and
-releases it 13 to 26 us after power-up. The return is set by a kick of csp_out when SW_AUX closes, 1 us
-after the reset.
+While 20 pC arrives the struck input rises 78, 72 and 90 mV with 10 pF strips and 71, 65 and 80 mV with
+40 pF, and from 100 ns after the event's start it stays within 3.8, 3.1 and 4.8 mV of rest (10 pF). The
+neighbours of a 40 pF strip fall 1.12, 0.98 and 1.34 V, short of their V_th1; each arms once (one busy
+pulse) and neither resets nor strobes. The ENC is dominated by R_F; the keeper and the NMOS half's bias
+resistor add about 160 and 170 e in quadrature at tt (enc bench's parts). The start-up figure is set by
+the start-up timer, which closes the far plate switch and releases it 13 to 26 us after power-up. The
+return is set by a kick of csp_out when SW_AUX closes, 1 us after the reset; at ss_cold the kick stays
+inside the 10 mV band, and the return there is the reset's own end (2.44 us).
 
-Every whole-channel bench sets a 1 Tohm shunt on each node, a starting guess for the two held nodes of the
-hold, and an initial condition of avdd on C_S's far plate, the level at which start-up and every event
-leave it, because the far plate floats at rest and the operating point cannot know its level. Its bias
-source, 10 uA with 1 Mohm in parallel, is written as 10 V behind 1 Mohm, the same source, because with
-the ideal current source ngspice stopped some runs with a time step too small at ibias. The
-loop-gain benches break the CSP loop at the input gate and the integrator's at the op-amp's inverting
-input, which is why csp and integrator have their own amp_in pins.
+Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess for the two held nodes
+of the hold. No bench sets C_S's far plate: the keeper holds it, and each event bench prints its distance
+from x at the operating point. The bias source, 10 uA with 1 Mohm in parallel, is written as 10 V behind
+1 Mohm, the same source, because with the ideal current source ngspice stopped some runs with a time
+step too small at ibias. The loop-gain benches break the CSP loop at the input gate (the NMOS half's
+coupling capacitor is on the amplifier's side) and the integrator's at the op-amp's inverting input,
+which is why csp and integrator have their own amp_in pins.
 
 The crossings (doc/crossings.rst, made by `make crossings` on commit 4e8aa91) ran every block's shortest
 bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with bcs passives and ff with wcs passives, on the
-circuits before C_S and the 900 uA input. They were not rerun on the present circuits, which signoff/pending
-lists.
+circuits before C_S. They were not rerun on the present circuits, which signoff/pending lists.
 
 ## Set-up
 
@@ -243,12 +248,11 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-CI run 2 (a clean clone of commit 3099539) took 1029 s and 6,989 s of CPU on an 8-core design machine with
-nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). A clean clone of commit
-72bb50e, which changes only documents, took 959 s and 6,368 s there and ended the same way. On the same machine the
-channel before these changes (commit 37ccb90) took 1379 s and 9,827 s. So on this machine CI is within the
-aims of 1,500 s on 8 cores and 8,000 s of CPU. The review of the channel with C_S measured 4078 s and
-28,400 s for 37ccb90 on the CI machine, about three times as long; scaled by that, CI run 2 would take
-about 3,000 s and 20,000 s of CPU there, which misses both aims. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner before and after, and what
-changed. The largest costs left are the rejection samples (about 125 s each), the three-channel benches
-(xtalk and xtalk_shared, 1,600 s in all), inl, recovery with its samples and rejection_40p.
+CI run 5 (a clean clone of commit f96c95a) took 1139 s and 7,772 s of CPU on the 8-core design machine
+with nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). CI run 2 of commit
+3099539, before the keeper, the NMOS half and the neighbours' 5 us reading, took 1029 s and 6,989 s
+there, and the CI machine passed commit ec1eac6, which differs from 3099539 only in documents, in 883 s.
+The growth comes from the three-channel runs reaching 5 us and from every bench returning to
+reltol=1e-4 after the runs that stopped with a time step too small (doc/design_notes.rst). Both figures
+are within the aims of 1,500 s on 8 cores and 8,000 s of CPU on this machine, the CPU by 3%.
+doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner for the earlier cuts.

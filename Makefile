@@ -48,7 +48,7 @@ signoff: netlist layout
 	signoff run signoff/channel.toml
 
 crossings: netlist layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py $(if $(WORKERS),--workers $(WORKERS))
 
 flow:
 	$(PYTHON) flow/run.py

@@ -7,6 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.linearity import fit_line, inl_pct  # noqa: E402
+from measure.rejection import search_code  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import figure, report  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
@@ -41,7 +42,7 @@ def calibration(folder, parameters):
     image = compile_bench(os.path.join(folder, "search_tb.vvp"), SEARCH, "search_tb")
     output = simulate(image, f"parameters={parameters}", "mode=search", "record")
     print(output, end="")
-    report("calibrated_code", figure(output, "code", "search_tb"))
+    report("calibrated_code", search_code(output))
 
 
 def main():

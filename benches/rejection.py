@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 
 from measure.parameters import baseline_injection  # noqa: E402
 from measure.rejection import (best_code, closest_null, leak_pct, near_codes, next_code, null_code,  # noqa: E402
-                               rejection_pct, slope_per_pc, step_null, trim_code)
+                               rejection_pct, search_code, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
 from icarus import compile_bench, simulate  # noqa: E402
@@ -208,7 +208,7 @@ def model_code(folder, parameters):
     image = compile_bench(os.path.join(folder, "search_tb.vvp"), SEARCH, "search_tb")
     output = simulate(image, f"parameters={parameters}", "mode=search",
                       log=os.path.join(folder, "search_tb.log"))
-    return int(figure(output, "code", "search_tb"))
+    return search_code(output)
 
 
 def strip_10p():

@@ -55,7 +55,7 @@ def simulate(bench, corner):
     return {"bench": bench, "corner": corner, "exit": code, "seconds": round(seconds, 1)}
 
 
-def run():
+def run(workers):
     names = [corner["name"] for corner in corners()]
     if OUT.exists():
         shutil.rmtree(OUT)
@@ -66,11 +66,11 @@ def run():
         "commit": git("rev-parse", "--short", "HEAD"),
         "dirty": bool(git("status", "--porcelain")),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "workers": WORKERS,
+        "workers": workers,
     }
     start = time.monotonic()
     jobs = [(bench, corner) for _, bench in BLOCKS for corner in names]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         record["runs"] = list(pool.map(lambda job: simulate(*job), jobs))
     record["seconds"] = round(time.monotonic() - start, 1)
     (OUT / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -192,7 +192,8 @@ def page():
         "-------",
         "",
         "``make crossings`` builds the netlists, runs every bench at every crossing with ``signoff sim``, "
-        f"{WORKERS} at a time and each in its own folder under build/crossings, rewrites this page and "
+        f"{WORKERS} at a time unless WORKERS is given, each in its own folder under build/crossings, "
+        "rewrites this page and "
         "fails if any run failed or missed a row. ``python3 crossings/run.py --page`` rewrites the page "
         "from the last run's logs.",
         "",
@@ -239,9 +240,12 @@ def page():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--page", action="store_true", help="rewrite the page from the last run")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once, one run folder each")
     arguments = parser.parse_args()
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
     if not arguments.page:
-        run()
+        run(arguments.workers)
     failures = page()
     print(f"wrote {PAGE}")
     if failures:

@@ -651,6 +651,40 @@ as the circuit holds it from the arm to the reset's slow phase, and its operatin
 directly. Every event bench and parameter run is back at reltol=1e-4, the tolerance that signoff
 sets, at the cost of CPU that CI run 5 gives.
 
+The null re-centred, and V_th1 raised
+-------------------------------------
+
+**Failure: a failed calibration search read as code 0.** In CI runs 3 to 5 the search on the model at
+ff_hot printed "failed: 0 held and 4 compared flat-tops": the calibration's 2 pC, injected through C_CAL
+from the 2 V ramp, is 1.80 pC at ff_hot with bcs capacitors, and it no longer reached V_th1, so the
+held half of the search never strobed. The search still printed code 0, and the rejection bench took
+that code, so the ff_hot rejection of those runs (97.4 to 97.5%) is a figure at code 0, not at a
+searched code. The rejection bench and the model's records now take a search's code only with its
+failure count, which the search bench prints in its search mode too, at zero, and fail otherwise.
+
+**V_th1 at 0.40 of the swing.** The channel's rest level V_Q rose by 55 mV at ff_hot when the input went
+back to 600 uA (a smaller V_SG), and V_th1, at 0.35 of the swing above the floor, rose by only 19 mV: a
+charge of 1.81 pC was needed to cross it at ff_hot, against 1.78 pC before, and the calibration's
+1.80 pC fell short. Before the NMOS half the margin had been 20 fC. The ladder now places V_th1 at 0.40
+of the swing (RC2 187 um, RB 861.2 um, the taps of V_th3 and vcl unchanged), so 1.67 pC crosses it at
+ff_hot. A 1 pC baseline stays about 0.6 V above it at every corner, and the clamp, at 0.30 of the swing,
+stays under it.
+
+**Sink 2's untrimmed ratio.** With the NMOS half the nulls of the 10 pC Q0 term lay at 3.6, 5.3 and 2.1
+(10 pF, tt, ss_cold, ff_hot), at 0.7, 1.8 and -1.1 with 40 pF (baseline 1 us old), at 1.0, 3.8 and
+-1.8 for a 40 pF baseline 0.1 us old, and at 1.8 to 5.5 over the ten mismatch samples (CI run 5): from
+-1.8 to 5.5, centred on 1.8. Each code is 0.092 uA of I_res2 at tt, and sink 2's main and minor devices
+carry 0.330 uA per um. Sink 2's main device (M2S) is drawn 21.36 um wide (four 5.34 um fingers) in place
+of 22.9 um, 0.51 uA less, about 5.5 codes. The 40 pF nulls then lay at 6.2, 7.4 and 4.4 and the recent
+ones at 6.7, 9.5 and 4.0 (rejection_40p at each corner, before V_th1 was moved).
+
+After both changes (rejection and rejection_40p at each corner, scratch runs of the working tree) the
+nulls lie at 9.2, 11.0 and 7.6 with 10 pF, 6.2, 7.4 and 4.4 with 40 pF and 6.7, 9.5 and 4.0 for the
+recent 40 pF baseline: from 4.0 to 11.0, centred on 7.5, with 2 codes to spare at the top at ss_cold.
+The price is the flat-top's scale at code 8: I_res2/I_res1 there is 0.937, so the function bench's
+flat-top lies 5.7% under (C_LPF/C_F)(Q1/C_AUX) at ff_hot, within the row's 10%. The trim sets the
+null of the Q0 term, where the ratio lies near 0.94 at every corner, and not the scale.
+
 Bench run time
 --------------
 

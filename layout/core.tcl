@@ -3,7 +3,7 @@
 # device sizes in um, as in xschem/core.sch (total width, length, fingers)
 set size(M1S)  {25.2   3   4}
 set size(M1SM) {2.8    3   1}
-set size(M2S)  {22.9   3   4}
+set size(M2S)  {21.36  3   4}
 set size(M2SM) {2.8    3   1}
 set size(M2S0) {0.465  5   1}
 set size(M2S1) {0.75   4   1}

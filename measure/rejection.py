@@ -113,3 +113,21 @@ def agreement_pct(model, transistors):
     if transistors <= 0:
         raise MeasureError("transistor flat-top not positive")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def search_code(output):
+    """The code that one calibration search printed, which counts only if the search's own checks
+    (its injection sequence and enables) all passed: 'code = N' and 'failures = 0', once each."""
+    import re
+    codes = re.findall(r"^code = (\S+)\s*$", output, re.MULTILINE)
+    failures = re.findall(r"^failures = (\S+)\s*$", output, re.MULTILINE)
+    if len(codes) != 1 or len(failures) != 1:
+        raise MeasureError("the search printed no single code and failure count")
+    if failures[0] != "0":
+        failed = [line for line in output.splitlines() if line.startswith("failed:")]
+        raise MeasureError(f"the search failed {failures[0]} of its checks: {'; '.join(failed)[:300]}")
+    try:
+        return _code(int(codes[0]))
+    except ValueError:
+        raise MeasureError(f"the search's code is not a number: {codes[0]!r}") from None
+

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure.rejection import (agreement_pct, best_code, closest_null, leak_pct, near_codes, next_code, null_code,
-                               rejection_pct, slope_per_pc, step_null, trim_code)
+                               rejection_pct, search_code, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError
 
 
@@ -211,3 +211,30 @@ def test_codes_around_a_code_stay_in_range(code, codes):
 def test_codes_around_an_impossible_code_fail(code):
     with pytest.raises(MeasureError):
         near_codes(code)
+
+
+def test_search_code_reads_a_clean_search():
+    assert search_code("search starts\ncode = 9\nfailures = 0\n") == 9
+
+
+def test_search_code_tells_codes_apart():
+    assert search_code("code = 3\nfailures = 0\n") == 3
+    assert search_code("code = 12\nfailures = 0\n") != 3
+
+
+@pytest.mark.parametrize("output", [
+    "failed: 0 held and 4 compared flat-tops, not 4 and 4 at 674550000\ncode = 0\nfailures = 1\n",
+    "code = 0\nfailures = 2\n",
+])
+def test_search_code_fails_a_search_whose_checks_failed(output):
+    with pytest.raises(MeasureError):
+        search_code(output)
+
+
+@pytest.mark.parametrize("output", [
+    "", "code = 9\n", "failures = 0\n", "code = nine\nfailures = 0\n", "code = 16\nfailures = 0\n",
+    "code = 9\ncode = 10\nfailures = 0\n", "code = 9\nfailures = 0\nfailures = 0\n",
+])
+def test_search_code_fails_a_missing_or_garbled_output(output):
+    with pytest.raises(MeasureError):
+        search_code(output)

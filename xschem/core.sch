@@ -102,7 +102,7 @@ C {lab_wire.sym} 460 470 0 0 {name=l10 sig_type=std_logic lab=x2m}
 N 420 520 420 600 {lab=vbn}
 C {lab_pin.sym} 420 380 0 0 {name=l11 sig_type=std_logic lab=cgm}
 N 460 350 460 320 {lab=sum}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 520 0 0 {name=M2S l=3u w=22.9u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 520 0 0 {name=M2S l=3u w=21.36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sink 2 main, centres the} 685 562 0 0 0.2 0.2 {}
 T {q0 null in the trim range} 685 582 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 520 0 1 {name=l12 sig_type=std_logic lab=avss}

@@ -87,13 +87,15 @@ C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RA w=2e-6 l=1.6e-6 model=rhigh body=av
 C {lab_pin.sym} 360 490 2 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 360 550 2 0 {name=l52 sig_type=std_logic lab=th2}
 T {v_th2 2 mv below v_rep, for the slow end} 410 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=957.7e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=861.2e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 490 2 0 {name=l53 sig_type=std_logic lab=th3}
 C {lab_pin.sym} 720 550 2 0 {name=l54 sig_type=std_logic lab=th1}
 C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=561.0e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 490 2 0 {name=l55 sig_type=std_logic lab=vcl}
 C {lab_pin.sym} 1080 550 2 0 {name=l56 sig_type=std_logic lab=vfl}
-T {v_th1 at 0.35 of the swing above the floor} 1130 450 0 0 0.2 0.2 {}
+T {v_th1 at 0.40 of the swing above the floor:
+the calibration's 2 pC through c_cal at its bcs
+value, 1.8 pC, crosses it at ff_hot with 0.1 pC spare} 1130 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 520 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 490 2 0 {name=l57 sig_type=std_logic lab=th1}
 C {lab_pin.sym} 1440 550 2 0 {name=l58 sig_type=std_logic lab=avss}
@@ -303,7 +305,7 @@ C {lab_pin.sym} 380 2570 2 0 {name=l203 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 340 2600 0 0 {name=l204 sig_type=std_logic lab=slow_b}
 C {lab_pin.sym} 380 2630 2 0 {name=l205 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 380 2600 2 0 {name=l206 sig_type=std_logic lab=avss}
-C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RC2 w=2e-6 l=90.5e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RC2 w=2e-6 l=187.0e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2490 2 0 {name=l200 sig_type=std_logic lab=th1}
 C {lab_pin.sym} 0 2550 2 0 {name=l201 sig_type=std_logic lab=vcl}
 T {clamp gate at 0.30 of the swing, so

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // calibration search around the channel model, at one parameter set.
-//   +mode=search  runs one search and prints the code it finds; with +record,
+//   +mode=search  runs one search and prints the code it finds and the count
+//                 of its failed checks; with +record,
 //                 after the sweep of every code, and each comparison
 //   +mode=check   sweeps every code on the model, runs the search, a start
 //                 during a search and a reset in the middle of one, and
@@ -180,6 +181,7 @@ module search_tb;
       end
       search(found);
       $display("code = %0d", found);
+      $display("failures = %0d", failures);
       $finish;
     end
 

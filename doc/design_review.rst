@@ -264,8 +264,11 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
    * - 31
      - With C_S the Q0 null moved about 2 codes down, out of the range at ff_hot with 40 pF.
      - serious
-     - Open: the re-centring of sink 2 is later work. The circuit of findings 29, 30 and 32 moves the
-       null again (10 pF, tt: the channel's null at code 3.6).
+     - Sink 2's main device is 21.36 um (from 22.9 um), about 5.5 codes less of I_res2: the nulls of
+       10 and 40 pF, baselines 1 us and 0.1 us old, lie from code 4.0 to 11.0 at the three corners
+       (scratch runs of the working tree; CI run 6 in the README). The stretch rejection of 98% stays
+       missed at ss_cold (97.9%), where the model's code lies about 2.6 codes under the channel's null
+       (finding 28).
      - rejection and rejection_40p print the nulls at every corner and sample
    * - 32
      - The input ran at 900 uA for the clamp loop's peak: idle power 5.36 mW of the 6 mW row.
@@ -275,8 +278,11 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
    * - 33
      - CI took 4078 s on 8 cores and 28,400 s of CPU on the CI machine.
      - serious
-     - The cuts of finding 27. The CI machine passed the channel of commit ec1eac6 in 883 s.
-     - ci_seconds and ci_cpu_seconds printed by .ci/run
+     - The cuts of finding 27; the CI machine passed the channel of commit ec1eac6 in 883 s. On the
+       design machine CI run 6 takes the figures that the README's run time gives, with the
+       three-channel runs reaching 5 us and every bench at reltol=1e-4.
+     - ci_seconds and ci_cpu_seconds printed by .ci/run; each bench's CPU at each corner in the design
+       notes
    * - 34
      - A keeper sized for the kit's junction leakage loses to the benches' 1 Tohm shunts; a 1 Gohm
        keeper would leave the plate 3.3 mV low.
@@ -305,6 +311,7 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
    * - 37
      - The CPU of one polarity leaves nothing for the next steps.
      - serious
-     - Open: the CPU of this channel's sign-off is printed by .ci/run; the budget for the end state is
-       later work.
+     - This channel's sign-off is held to 8,000 s of CPU on the design machine, which .ci/run prints;
+       the opposite polarity's configuration and the array's eight-channel runs are planned with them
+       (later work, not built).
      - ci_cpu_seconds printed by .ci/run

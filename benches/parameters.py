@@ -17,7 +17,8 @@ from channel_runs import environment, figure, report, run  # noqa: E402
 UNTRIMMED = 8
 
 # accuracy of the parameter runs, the same as the event benches'; a largest step of 5 ns leaves the
-# edges to the truncation error control
+# edges to the truncation error control, except in the hold's comparisons (1 ns), where the comparator
+# regenerates
 OPTIONS = ".option method=gear reltol=1e-4"
 
 # chain and clamp run: SW_AUX opens, a test charge leaves sum, then the strip event, the calibration
@@ -355,7 +356,7 @@ repeat {SEARCH_STEPS}
   set middle = "$&middle"
   let second = {level:.10g} + middle
   alter vfheld2 dc = $&second
-  tran 1n {HOLD_READ + 1e-9:.6g} 0 5n
+  tran 1n {HOLD_READ + 1e-9:.6g} 0 1n
   meas tran cmp_level find v(xchan.cmp) at={HOLD_READ:.6g}
   meas tran supply find v(avdd) at={HOLD_READ:.6g}
   echo "decision $middle $&cmp_level $&supply"

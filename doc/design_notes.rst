@@ -650,6 +650,10 @@ open, so that no crossing was found. The loop-gain bench now holds that latch cl
 as the circuit holds it from the arm to the reset's slow phase, and its operating point converges
 directly. Every event bench and parameter run is back at reltol=1e-4, the tolerance that signoff
 sets, at the cost of CPU that CI run 5 gives.
+CI run 6 (a clean clone of commit 1123719) lost the parameter run of the hold in rejection sample 8,
+which stopped at 87 ns on ibias as the comparator regenerated, with a largest step of 5 ns. That deck
+stopped in each of ten reruns and passed in each of three with a 1 ns largest step, and so did the deck
+of CI run 4's sample 9. The hold's comparisons now take 1 ns; every other row of CI run 6 was met.
 
 The null re-centred, and V_th1 raised
 -------------------------------------

@@ -179,8 +179,8 @@ model.
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
 The channel's configuration and the core's both end in SIGNOFF PASS (the core: DRC, LVS, extraction,
-core_trim and the planted layout fault); signoff/pending lists the pile-up pin and the crossings as not
-built or not rerun. Only a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
+core_trim and the planted layout fault); signoff/pending lists the pile-up pin as not built yet. Only
+a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
 of the channel are caught: the CSP's pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function,
 a reversed decision in the search by logic_bench, a 5 um gate on the clamp by csp_phase_margin_cs, and a
 keeper ten times too long by far_plate_rest.
@@ -212,9 +212,9 @@ step too small at ibias. The loop-gain benches break the CSP loop at the input g
 coupling capacitor is on the amplifier's side) and the integrator's at the op-amp's inverting input,
 which is why csp and integrator have their own amp_in pins.
 
-The crossings (doc/crossings.rst, made by `make crossings` on commit 4e8aa91) ran every block's shortest
-bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with bcs passives and ff with wcs passives, on the
-circuits before C_S. They were not rerun on the present circuits, which signoff/pending lists.
+The crossings (doc/crossings.rst, made by `make crossings WORKERS=6` on commit e9d9bb8, the present
+circuits) ran every block's shortest bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with bcs
+passives and ff with wcs passives: 35 runs, every row met.
 
 ## Set-up
 

@@ -66,7 +66,8 @@ fold sink's. 20 pC on a 40 pF strip lifts the struck input about 70 mV during th
 from 100 ns after the event's start the input stays within a few mV of rest until the reset ends.
 
 The trim sets I_res2 = I_res1 (1 + 0.01 (code - 7.5)) nominally. Inside the channel at tt the ratio runs
-from 0.912 at code 0 to 1.062 at code 15 in steps of 0.99 to 1.03%.
+from 0.857 at code 0 to 1.006 at code 15 in steps of 0.99 to 1.03%: sink 2 is drawn so that the Q0
+term's null, near a ratio of 0.94, lies in the middle of the range.
 
 Pins
 ----
@@ -236,11 +237,10 @@ trimmed as the row sees them.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit f96c95a
-(CI run 5), with the core extracted from its layout and the other cells simulated from their schematics,
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit f2055bb
+(CI run 7), with the core extracted from its layout and the other cells simulated from their schematics,
 except where the source column says otherwise. The logic's figures do not depend on a process corner and
-stand under tt. The curves below were drawn from the CI run of commit 3dc064f, before C_S, and were not
-redrawn.
+stand under tt. The curves below were drawn from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -254,50 +254,50 @@ redrawn.
      - Source
    * - Flat-top at 10 pC, V_FT
      - 
-     - 0.712 V
-     - 0.647 V
-     - 0.791 V
+     - 0.674 V
+     - 0.612 V
+     - 0.749 V
      - transistors, core extracted
    * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
      - at most 10%
-     - 0.44%
-     - 0.51%
-     - 0.41%
+     - 5.77%
+     - 5.87%
+     - 5.73%
      - transistors, core extracted
    * - INL, 2 to 20 pC
      - at most 1% FS
-     - 0.034%
-     - 0.024%
-     - 0.066%
+     - 0.029%
+     - 0.022%
+     - 0.053%
      - transistors, core extracted
    * - Rejection of 1 pC under 10 pC, at the model's code
      - at least 95%
-     - 98.18%
-     - 97.41%
-     - 97.48%
+     - 98.75%
+     - 97.88%
+     - 99.35%
      - transistors at the model's code
    * - Rejection under mismatch, 10 samples
      - at least 95%
-     - 97.53% to 99.83%
+     - 97.38% to 99.51%
      - 
      - 
      - transistors at each sample's model code
    * - Rejection at code 8
      - printed
-     - 95.02%
-     - 97.07%
-     - 93.09%
+     - 98.75%
+     - 96.80%
+     - 99.49%
      - transistors, core extracted
    * - Rejection on aux_out's level above its quiet value
      - printed
-     - 97.58%
-     - 98.11%
-     - 95.97%
+     - 98.16%
+     - 98.58%
+     - 97.87%
      - transistors at the model's code
    * - CSP gain nonlinearity, 0 to 0.8 pC
      - at most 1%
      - 0.248%
-     - 0.267%
+     - 0.266%
      - 0.234%
      - transistors, core extracted
    * - ENC, 10 pF, CR-RC2 with 1 us
@@ -308,8 +308,8 @@ redrawn.
      - transistors, .noise estimate
    * - Return after 20 pC
      - at most 5 us
-     - 3.56 us
-     - 2.44 us
+     - 3.55 us
+     - 3.61 us
      - 3.48 us
      - transistors, core extracted
    * - Return under mismatch, 10 samples
@@ -320,21 +320,21 @@ redrawn.
      - transistors, core extracted
    * - Return after 20 pC, 40 pF strip
      - at most 5 us
-     - 3.56 us
+     - 3.55 us
      - 3.62 us
      - 3.50 us
      - transistors, core extracted
    * - Return of 20 pC 10 us after 20 pC
      - at most 5 us
-     - 3.56 us
+     - 3.55 us
      - 3.61 us
-     - 3.48 us
+     - 3.47 us
      - transistors, core extracted
    * - Flat-top of 20 pC 10 us after 20 pC, against the first
      - at most 0.2%
-     - 0.027%
-     - 0.039%
-     - 0.066%
+     - 0.041%
+     - 0.020%
+     - 0.065%
      - transistors, core extracted
    * - Input from 100 ns after a 20 pC event's start to the reset's end
      - at most 20 mV
@@ -380,15 +380,15 @@ redrawn.
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 1 us old, own search
      - at least 95%
-     - 99.64%
-     - 99.74%
-     - 98.70%
+     - 99.72%
+     - 99.53%
+     - 99.49%
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 0.1 us old
      - 95% (stretch)
-     - 99.95%
-     - 98.24%
-     - 98.22%
+     - 99.34%
+     - 97.50%
+     - 99.97%
      - transistors, core extracted
    * - busy pulses per event
      - exactly 1
@@ -410,9 +410,9 @@ redrawn.
      - array strip model, three channels
    * - Neighbour's flat-top for 10 pC beside 20 pC, 10 pF
      - at most 1%
-     - 0.039%
      - 0.035%
-     - 0.053%
+     - 0.031%
+     - 0.047%
      - array strip model, three channels
    * - Neighbours' csp_out 5 us after 20 pC on the middle strip, 10 and 40 pF
      - at most 10 mV
@@ -458,21 +458,21 @@ redrawn.
      - lpf block, schematic
    * - Trim accuracy of the drawn core
      - at most 0.6%
-     - 0.13%
-     - 0.13%
-     - 0.35%
+     - 0.39%
+     - 0.39%
+     - 0.21%
      - core extracted alone
    * - Model flat-top at 10 pC
      - 
-     - 0.715 V
-     - 0.650 V
-     - 0.795 V
+     - 0.676 V
+     - 0.615 V
+     - 0.752 V
      - model, parameters from the channel
    * - Model against transistors at 10 pC
      - at most 2%
-     - 0.45%
-     - 0.49%
-     - 0.52%
+     - 0.39%
+     - 0.44%
+     - 0.46%
      - model and transistors
    * - Calibration bench failures
      - 0
@@ -511,10 +511,11 @@ redrawn.
      - 
      - layout
 
-The calibration search on the model ends at codes 2, 3 and 0 at tt, ss_cold and ff_hot, where the
-channel's own null of the 10 pC Q0 term lies at 3.6, 5.3 and 2.1, and at codes 0 to 4 over the mismatch
-samples, whose nulls lie at 1.8 to 5.5. With a 40 pF strip the null lies at 0.7, 1.8 and -1.1; at ff_hot
-it is outside the trim range, and the search stops at code 0. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
+The calibration search on the model ends at codes 8, 9 and 7 at tt, ss_cold and ff_hot, where the
+channel's own null of the 10 pC Q0 term lies at 9.2, 11.0 and 7.6, and at codes 5 to 10 over the
+mismatch samples, whose nulls lie at 7.4 to 10.7. With a 40 pF strip the null lies at 6.2, 7.4 and 4.4
+(baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old). The flat-top at code 8 lies 5.8% under
+(C_LPF/C_F)(Q1/C_AUX), because I_res2/I_res1 is 0.937 there. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
 synthesised logic held 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
 
 Model
@@ -558,13 +559,13 @@ delays and the ctrl timings are design values.
      - 9.166 uA
      - 9.425 uA
    * - I_res2/I_res1 at code 8
-     - 0.9922
-     - 0.9921
-     - 0.9926
+     - 0.9369
+     - 0.9368
+     - 0.9374
    * - V_Q, V_th1, V_th2, V_th3
-     - 3.108, 1.498, 3.099, 2.758 V
-     - 2.831, 1.471, 2.823, 2.535 V
-     - 3.380, 1.515, 3.367, 2.973 V
+     - 3.108, 1.625, 3.099, 2.758 V
+     - 2.831, 1.578, 2.823, 2.535 V
+     - 3.380, 1.662, 3.367, 2.973 V
    * - V_AUX0
      - 0.643 V
      - 0.691 V
@@ -588,16 +589,17 @@ agreed with a bisection through the switches within 0.06 mV. The held-node drift
 the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
 of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
 over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term
-lies at 8.6, 7.6 and 10.3. At ff_hot that is 5 codes from the channel's. The channel's aux_out still
-holds a tail of C_AUX's emptying at the event, which the model's does not, and that accounts for about 3%
-of Q0. The other 2% or so was not traced. The calibration's 2 pC on cal_in lands 1.7 codes from the
-channel's null there.
+lies at 8.7, 8.4 and 9.7 (CI run 7), against the channel's 9.2, 11.0 and 7.6: 2.6 codes under it at
+ss_cold and 2.1 above it at ff_hot. An earlier run traced about 3% of Q0 at ff_hot to a tail of C_AUX's
+emptying that the channel's aux_out holds at the event and the model's does not; the rest was not
+traced. The calibration's 2 pC on cal_in lands within 2 codes of the channel's null at each corner.
 
 Outside CI, `make model-linearity` sweeps the flat-top from 2 to 20 pC in 0.25 pC steps and
 `make model-calibration` records a whole calibration with the sweep of every code, both on
-tests/cases/model_typical.txt.
+tests/cases/model_typical.txt unless MODEL_PARAMETERS names another set; the records below use the sets
+that the model bench of CI run 7 wrote at each corner.
 
-.. list-table:: Records on the model (make targets on commit 3dc064f, with that commit's parameter sets from tests/cases, before C_S; not remade)
+.. list-table:: Records on the model (benches/model_records.py, as make model-linearity and make model-calibration run it, with the parameter sets of CI run 7, commit f2055bb)
    :header-rows: 1
 
    * - Parameter set
@@ -606,22 +608,22 @@ tests/cases/model_typical.txt.
      - Difference at codes 7, 8, 9 (2 pC on 1 pC less on 0)
      - Best code
      - Search
-   * - tt (model_typical)
-     - 0.039% FS
-     - 70.96 mV/pC
-     - -0.81, -0.11, +0.57 mV
+   * - tt
+     - 0.035% FS
+     - 67.79 mV/pC
+     - -0.89, -0.18, +0.51 mV
      - 8
      - 8
    * - ss_cold
-     - 0.026% FS
-     - 64.53 mV/pC
-     - -0.97, -0.26, +0.41 mV
-     - 8
-     - 8
+     - 0.031% FS
+     - 61.56 mV/pC
+     - -1.51, -0.78, -0.11 mV
+     - 9
+     - 9
    * - ff_hot
      - 0.046% FS
-     - 78.83 mV/pC
-     - -0.35, +0.33, +1.02 mV
+     - 75.44 mV/pC
+     - -0.35, +0.34, +1.04 mV
      - 8
      - 7
 
@@ -657,7 +659,7 @@ Curves
    The drawn core: sinks with their trim in one row with end dummies, C_F and C_LPF in a common-centroid
    square inside a dummy ring.
 
-doc/plot_datasheet.py drew the four curves from the folder of the CI signoff run of commit 3dc064f
-(`python3 doc/plot_datasheet.py --signoff-run build/signoff/channel --commit 3dc064f`), and
+doc/plot_datasheet.py drew the four curves from the folder of CI run 7, a clean clone of commit f2055bb
+(`python3 doc/plot_datasheet.py --signoff-run build/signoff/channel --commit f2055bb`), and
 doc/plot_core_layout.py drew the layout. `make datasheet` runs the same benches at the three corners
 outside CI and draws the curves from them.

@@ -689,6 +689,14 @@ The price is the flat-top's scale at code 8: I_res2/I_res1 there is 0.937, so th
 flat-top lies 5.7% under (C_LPF/C_F)(Q1/C_AUX) at ff_hot, within the row's 10%. The trim sets the
 null of the Q0 term, where the ratio lies near 0.94 at every corner, and not the scale.
 
+**Stretch rejection at ss_cold, unmet.** The 98% stretch of rejection at the model's code was missed at
+ss_cold in three recorded runs: 97.41% in CI run 5 (code 3 against the channel's null at 5.3), 97.85%
+with sink 2 re-centred (code 9 against 11.0, scratch run) and 97.88% with V_th1 at 0.40 as well (CI
+run 7, code 9 against 11.0). At tt and ff_hot it is met (98.75% and 99.35% in CI run 7). The search on
+the model stops where the model's own null lies, 8.4 at ss_cold, 2.6 codes under the channel's, and the
+Q0 term falls by about 0.7% of Q0 a code. Closing it needs the model to carry the Q0 term that it
+misses (design review finding 28); signoff/pending lists the row as unmet with this figure.
+
 Bench run time
 --------------
 
@@ -1045,6 +1053,145 @@ C_AUX's test structure 0.43% high at tt (14.048 pF, where the kit's area and edg
 which took ft_error_pct from about 0.5% down to 0.12%. The test capacitors of C_AUX (function), C_F and C_S
 (rejection and the parameter runs) now take a known charge from a current triangle, and their voltage
 after it gives the capacitance.
+
+**CPU of each bench with the keeper, the NMOS half and the re-centred sink 2.** The table gives the CPU
+in seconds (user and system) of every ngspice process of each bench at each corner, before (commit
+3099539, the after of the table above) and after (CI run 7, a clean clone of commit f2055bb,
+counted through a wrapper that timed each ngspice process; the design machine had nothing else running).
+ngspice took 6,613 s before and 6,736 s after; .ci/run's own count, which adds the flow, Icarus and
+Magic, is 7,100 s for CI run 7. xtalk grew with its runs to 5 us and reltol=1e-4, function and csp_loop
+with reltol=1e-4 and the loop-gain bench's held state. rejection and inl took less; why was not
+traced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, before and after
+     - ss_cold, before and after
+     - ff_hot, before and after
+     - 10 mismatch samples, before and after
+     - all, before and after
+   * - rejection
+     - 195, 125
+     - 193, 168
+     - 187, 172
+     - 1244, 1229
+     - 1819, 1694
+   * - xtalk
+     - 302, 330
+     - 283, 365
+     - 310, 361
+     - 
+     - 895, 1056
+   * - xtalk_shared
+     - 246, 217
+     - 218, 246
+     - 242, 221
+     - 
+     - 706, 684
+   * - inl
+     - 171, 146
+     - 167, 149
+     - 170, 148
+     - 
+     - 508, 442
+   * - recovery
+     - 39, 42
+     - 38, 43
+     - 41, 40
+     - 370, 422
+     - 488, 547
+   * - rejection_40p
+     - 189, 154
+     - 149, 156
+     - 145, 154
+     - 
+     - 483, 463
+   * - recovery_rate
+     - 124, 132
+     - 121, 134
+     - 124, 134
+     - 
+     - 370, 401
+   * - function
+     - 71, 92
+     - 73, 100
+     - 76, 96
+     - 
+     - 220, 288
+   * - model
+     - 70, 77
+     - 68, 77
+     - 72, 78
+     - 
+     - 211, 233
+   * - csp_linearity
+     - 64, 69
+     - 67, 66
+     - 71, 67
+     - 
+     - 202, 202
+   * - csp_loop
+     - 52, 76
+     - 65, 85
+     - 62, 60
+     - 
+     - 178, 221
+   * - startup
+     - 49, 52
+     - 52, 52
+     - 53, 46
+     - 
+     - 154, 150
+   * - recovery_40p
+     - 44, 44
+     - 43, 44
+     - 46, 40
+     - 
+     - 132, 128
+   * - ctrl_block
+     - 23, 21
+     - 23, 21
+     - 24, 21
+     - 
+     - 70, 63
+   * - enc
+     - 26, 14
+     - 17, 14
+     - 15, 10
+     - 
+     - 58, 39
+   * - integrator_loop
+     - 13, 13
+     - 13, 15
+     - 13, 14
+     - 
+     - 39, 43
+   * - chain
+     - 11, 9
+     - 9, 9
+     - 9, 9
+     - 
+     - 29, 26
+   * - hold_block
+     - 9, 8
+     - 8, 8
+     - 8, 8
+     - 
+     - 25, 24
+   * - power
+     - 25, 29
+     - -, -
+     - -, -
+     - 
+     - 25, 29
+   * - sinks
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 
+     - 2, 2
 
 Model and calibration logic
 ---------------------------

@@ -125,7 +125,7 @@ against its 10 pC alone, at 10 pF.
 
 ## Results
 
-All figures come from the signoff run of .ci/run on a clean clone of commit f96c95a (CI run 5), with the
+All figures come from the signoff run of .ci/run on a clean clone of commit f2055bb (CI run 7), with the
 core extracted from its layout and every other cell simulated from its schematic. The corners are the
 specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
@@ -135,65 +135,69 @@ model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: flat-top error at 10 pC | at most 10% | 0.44% |  |  | met |
-| function | at most 10% | 0.44% | 0.51% | 0.41% | met |
-| inl, 2 to 20 pC | at most 1% FS | 0.034% | 0.024% | 0.066% | met |
-| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.18% | 97.41% | 97.48% | met |
-| rejection_untrimmed (code 8) | printed | 95.02% | 97.07% | 93.09% |  |
-| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.248% | 0.267% | 0.234% | met |
+| function_typical: flat-top error at 10 pC | at most 10% | 5.77% |  |  | met |
+| function | at most 10% | 5.77% | 5.87% | 5.73% | met |
+| inl, 2 to 20 pC | at most 1% FS | 0.029% | 0.022% | 0.053% | met |
+| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.75% | 97.88% | 99.35% | met |
+| rejection_untrimmed (code 8) | printed | 98.75% | 96.80% | 99.49% |  |
+| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.248% | 0.266% | 0.234% | met |
 | enc, 10 pF, CR-RC2 1 us | at most 1000 e | 678 e | 546 e | 869 e | met |
-| return after 20 pC | at most 5 us | 3.56 us | 2.44 us | 3.48 us | met |
+| return after 20 pC | at most 5 us | 3.55 us | 3.61 us | 3.48 us | met |
 | csp_phase_margin, 40 pF | at least 55 deg | 73.9 deg | 74.2 deg | 73.7 deg | met |
 | csp_phase_margin_10p | at least 45 deg | 54.7 deg | 53.6 deg | 55.5 deg | met |
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
 | power, idle | at most 6 mW | 4.41 mW |  |  | met |
 | startup, idle after the supply ramp | at most 50 us | 8.6 us | 16.4 us | 5.6 us | met |
-| model_agreement, model against transistors at 10 pC | at most 2% | 0.45% | 0.49% | 0.52% | met |
+| model_agreement, model against transistors at 10 pC | at most 2% | 0.39% | 0.44% | 0.46% | met |
 | logic_bench, failed checks | 0 | 0 |  |  | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
 | flow_violations | 0 | 0 |  |  | met |
 | flow_slack_slow, 5% derate | at least 0 ns | 0.373 ns |  |  | met |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
-| return_40p, 40 pF strip (project) | at most 5 us | 3.56 us | 3.62 us | 3.50 us | met |
-| rejection_40p, baseline 1 us old (project) | at least 95% | 99.64% | 99.74% | 98.70% | met |
-| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.95% | 98.24% | 98.22% | met |
+| return_40p, 40 pF strip (project) | at most 5 us | 3.55 us | 3.62 us | 3.50 us | met |
+| rejection_40p, baseline 1 us old (project) | at least 95% | 99.72% | 99.53% | 99.49% | met |
+| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.34% | 97.50% | 99.97% | met |
 | input_stress (project) | at most 3.6 V | 2.74 V | 2.42 V | 3.06 V | met |
 | hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
 | in_hold, 20 pC, 10 pF (project) | at most 20 mV | 3.8 mV | 3.1 mV | 4.8 mV | met |
 | csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 51.8 deg | 52.0 deg | 53.0 deg | met |
-| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.56 us | 3.61 us | 3.48 us | met |
-| return_rate_flat_top, against the first (project) | at most 0.2% | 0.027% | 0.039% | 0.066% | met |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.039% | 0.035% | 0.053% | met |
+| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.55 us | 3.61 us | 3.47 us | met |
+| return_rate_flat_top, against the first (project) | at most 0.2% | 0.041% | 0.020% | 0.065% | met |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.035% | 0.031% | 0.047% | met |
 | far_plate_rest, far plate from x at the operating point (project) | at most 0.25 mV | 0.16 mV | 0.20 mV | 0.11 mV | met |
 | power_budget, idle (project) | at most 4.5 mW | 4.41 mW |  |  | met |
 | xtalk_resets, neighbours of 20 pC, resets and strobes (project) | 0 | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | met |
 | xtalk_after, neighbour's csp_out 5 us after (project) | at most 10 mV | 1.6 mV at 10 pF, 7.0 mV at 40 pF | 1.3 mV at 10 pF, 6.0 mV at 40 pF | 1.0 mV at 10 pF, 4.4 mV at 40 pF | met |
 | xtalk_after_plate, neighbour's far plate 5 us after (project) | at most 1 mV | 0.50 mV at 10 pF, 0.83 mV at 40 pF | 0.37 mV at 10 pF, 0.90 mV at 40 pF | 0.72 mV at 10 pF, 0.69 mV at 40 pF | met |
-| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.53% to 99.83% | | | met |
+| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.38% to 99.51% | | | met |
 | return_mismatch, 10 samples | at most 5 us | 3.50 us to 3.64 us | | | met |
 
-| core_trim, extracted core alone | at most 0.6% | 0.13% | 0.13% | 0.35% | met |
+
+| core_trim, extracted core alone | at most 0.6% | 0.39% | 0.39% | 0.21% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
 The channel's configuration and the core's both end in SIGNOFF PASS (the core: DRC, LVS, extraction,
-core_trim and the planted layout fault); signoff/pending lists the pile-up pin as not built yet. Only
+core_trim and the planted layout fault); signoff/pending lists the pile-up pin as not built yet and the
+stretch rejection at ss_cold as unmet. Only
 a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
 of the channel are caught: the CSP's pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function,
 a reversed decision in the search by logic_bench, a 5 um gate on the clamp by csp_phase_margin_cs, and a
 keeper ten times too long by far_plate_rest.
 
-The model's flat-top at 10 pC is 0.715, 0.650 and 0.795 V at tt, ss_cold and ff_hot, against 0.712, 0.647
-and 0.791 V from the transistors. The calibration search on the model ends at codes 2, 3 and 0, where the
-channel's own null of the 10 pC Q0 term lies at 3.6, 5.3 and 2.1 and the model's own at 3.1, 2.8 and 4.3,
-and at codes 0 to 4 over the 10 mismatch samples, whose own nulls lie at 1.8 to 5.5. With a 40 pF strip
-the null (baseline 1 us old) lies at 0.7, 1.8 and -1.1, so at ff_hot it is outside the trim range; the
-nulls moved about one code further down with the NMOS half and the 600 uA input, and re-centring sink 2
-is later work. Rejection stays above the 95% rows everywhere; the 98% stretch of rejection is missed at
-ss_cold (97.41%) and ff_hot (97.48%). On aux_out's level above its quiet value the trimmed rejection is
-97.6%, 98.1% and 96.0%, and C_AUX holds -0.4, +0.4 and -1.1 mV at the event.
+The model's flat-top at 10 pC is 0.676, 0.615 and 0.752 V at tt, ss_cold and ff_hot, against 0.674, 0.612
+and 0.749 V from the transistors; at code 8 it lies 5.8% under (C_LPF/C_F)(Q1/C_AUX), because sink 2 is
+drawn so that the Q0 term's null sits in the middle of the trim range, where I_res2/I_res1 is about 0.94.
+The calibration search on the model ends at codes 8, 9 and 7, where the channel's own null of the 10 pC
+Q0 term lies at 9.2, 11.0 and 7.6 and the model's own at 8.7, 8.4 and 9.7, and at codes 5 to 10 over the
+10 mismatch samples, whose own nulls lie at 7.4 to 10.7. With a 40 pF strip the null lies at 6.2, 7.4
+and 4.4 (baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old): every null lies between codes 4.0 and
+11.0, with at least 2 codes to spare at each end of the range. The 98% stretch of rejection is met at
+tt and ff_hot and missed at ss_cold (97.88%), where the model's null lies 2.6 codes under the channel's;
+signoff/pending lists it. On aux_out's level above its quiet value the trimmed rejection is 98.2%, 98.6%
+and 97.9%, and C_AUX holds -0.4, +0.4 and -1.1 mV at the event.
 
 While 20 pC arrives the struck input rises 78, 72 and 90 mV with 10 pF strips and 71, 65 and 80 mV with
 40 pF, and from 100 ns after the event's start it stays within 3.8, 3.1 and 4.8 mV of rest (10 pF). The
@@ -201,8 +205,7 @@ neighbours of a 40 pF strip fall 1.12, 0.98 and 1.34 V, short of their V_th1; ea
 pulse) and neither resets nor strobes. The ENC is dominated by R_F; the keeper and the NMOS half's bias
 resistor add about 160 and 170 e in quadrature at tt (enc bench's parts). The start-up figure is set by
 the start-up timer, which closes the far plate switch and releases it 13 to 26 us after power-up. The
-return is set by a kick of csp_out when SW_AUX closes, 1 us after the reset; at ss_cold the kick stays
-inside the 10 mV band, and the return there is the reset's own end (2.44 us).
+return is set by a kick of csp_out when SW_AUX closes, 1 us after the reset.
 
 Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess for the two held nodes
 of the hold. No bench sets C_S's far plate: the keeper holds it, and each event bench prints its distance
@@ -248,11 +251,11 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-CI run 5 (a clean clone of commit f96c95a) took 1139 s and 7,772 s of CPU on the 8-core design machine
+CI run 7 (a clean clone of commit f2055bb) took 1052 s and 7,100 s of CPU on the 8-core design machine
 with nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). CI run 2 of commit
 3099539, before the keeper, the NMOS half and the neighbours' 5 us reading, took 1029 s and 6,989 s
 there, and the CI machine passed commit ec1eac6, which differs from 3099539 only in documents, in 883 s.
-The growth comes from the three-channel runs reaching 5 us and from every bench returning to
-reltol=1e-4 after the runs that stopped with a time step too small (doc/design_notes.rst). Both figures
-are within the aims of 1,500 s on 8 cores and 8,000 s of CPU on this machine, the CPU by 3%.
-doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each corner for the earlier cuts.
+The three-channel runs now reach 5 us, and every bench is back at reltol=1e-4 after runs that stopped
+with a time step too small (doc/design_notes.rst). Both figures are within the aims of 1,500 s on 8 cores
+and 8,000 s of CPU on this machine. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each
+corner, before and after.

@@ -518,7 +518,7 @@ The far plate held, and the neighbours of a 40 pF strip
 
 The figures of this section come from `signoff sim` of one bench at one corner on the working tree of
 commit 7962667 and the commits after it, or from scratch runs of single-channel decks cut from those
-benches (named as such). CI run 3 (below, in the README) gives the figures of the finished circuit.
+benches (named as such). CI run 7 (in the README) gives the figures of the finished circuit.
 
 **The far plate at rest.** C_S's far plate floated between events, and every bench set it to avdd with
 an initial condition. A keeper, rhigh from the far plate to x, now holds it: x rests within 0.1 uV of

@@ -266,7 +266,7 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
      - serious
      - Sink 2's main device is 21.36 um (from 22.9 um), about 5.5 codes less of I_res2: the nulls of
        10 and 40 pF, baselines 1 us and 0.1 us old, lie from code 4.0 to 11.0 at the three corners
-       (scratch runs of the working tree; CI run 6 in the README). The stretch rejection of 98% stays
+       and from 7.4 to 10.7 over the mismatch samples (CI run 7). The stretch rejection of 98% stays
        missed at ss_cold (97.9%), where the model's code lies about 2.6 codes under the channel's null
        (finding 28).
      - rejection and rejection_40p print the nulls at every corner and sample
@@ -279,8 +279,8 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
      - CI took 4078 s on 8 cores and 28,400 s of CPU on the CI machine.
      - serious
      - The cuts of finding 27; the CI machine passed the channel of commit ec1eac6 in 883 s. On the
-       design machine CI run 6 takes the figures that the README's run time gives, with the
-       three-channel runs reaching 5 us and every bench at reltol=1e-4.
+       design machine CI run 7 took 1052 s and 7,100 s of CPU, with the three-channel runs reaching
+       5 us and every bench at reltol=1e-4.
      - ci_seconds and ci_cpu_seconds printed by .ci/run; each bench's CPU at each corner in the design
        notes
    * - 34
@@ -311,7 +311,7 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
    * - 37
      - The CPU of one polarity leaves nothing for the next steps.
      - serious
-     - This channel's sign-off is held to 8,000 s of CPU on the design machine, which .ci/run prints;
+     - This channel's sign-off is held to 8,000 s of CPU on the design machine (7,100 s in CI run 7), which .ci/run prints;
        the opposite polarity's configuration and the array's eight-channel runs are planned with them
        (later work, not built).
      - ci_cpu_seconds printed by .ci/run

@@ -38,11 +38,11 @@ vsum sum 0 0.7
 * held: 1 Mohm across c_s sets the clamp's dc point (x equals in) and is open at the loop's
 * frequencies; idle: the keeper holds the far plate and no path is added
 rhold in xcsp.fs {1e6 + 1e15*(1-held)}
-* held: the far plate switch's latch (done) is held clear, as it is from the arm to the reset's slow
-* phase; with rst and slow low and aux_rst low both of its states are stable, and an operating point
-* that falls back on a transient can land on the other, with the switch open
-rdone xcsp.done 0 {1 + 1e15*(1-held)}
-.nodeset v(xcsp.done)=0 v(in)={vdd-0.87} v(xcsp.fs)={vdd-0.87} v(xcsp.x)={vdd-0.85*held}
+* starting guesses only: in the held state the far plate switch's latch has two stable states (rst,
+* slow and aux_rst all low) and the circuit is in the one that busy's end left, done clear, switch
+* closed, x and the far plate at in's level
+.nodeset v(xcsp.done)=0 v(xcsp.doneb)={vdd} v(xcsp.encore)={vdd*held} v(xcsp.enb)={vdd*(1-held)} v(xcsp.en)={vdd*held}
+.nodeset v(in)={vdd-0.9} v(xcsp.fs)={vdd-0.9} v(xcsp.x)={vdd-(held*0.9)}
 .nodeset v(xcsp.fco)={held*0.7+(1-held)*(vdd-0.87)} v(csp_out)={held*1.35+(1-held)*(vdd-0.25)}
 
 cstrip in strip {cstrip}

@@ -646,9 +646,11 @@ hold in rejection sample 9 at tt stopped at 75 ns on ibias (that deck passed wit
 chgtol=1e-16, without the bias cell's 5.4 pF, or with the NMOS half's gate tied to its replica through
 100 kohm: again the grid more than any node), and the loop-gain bench's operating point with C_S held
 failed at ss_cold, where the fallback transient settled the far plate switch's latch with the switch
-open, so that no crossing was found. The loop-gain bench now holds that latch clear in its held state,
-as the circuit holds it from the arm to the reset's slow phase, and its operating point converges
-directly. Every event bench and parameter run is back at reltol=1e-4, the tolerance that signoff
+open, so that no crossing was found. In the held state that latch has two stable states; the circuit is
+in the one that busy's end left. A first repair held the latch clear with a 1 ohm resistor in the held
+state, which gives the circuit a help that a chip lacks, and was replaced: the bench's starting guesses
+now name the latch's state and both of its outputs, and x and the far plate at in's level, and the
+operating point converges directly at every corner with the same margins. Every event bench and parameter run is back at reltol=1e-4, the tolerance that signoff
 sets, at the cost of CPU that CI run 5 gives.
 CI run 6 (a clean clone of commit 1123719) lost the parameter run of the hold in rejection sample 8,
 which stopped at 87 ns on ibias as the comparator regenerated, with a largest step of 5 ns. That deck

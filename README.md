@@ -126,7 +126,8 @@ against its 10 pC alone, at 10 pF.
 ## Results
 
 All figures come from the signoff run of .ci/run on a clean clone of commit f2055bb (CI run 7), with the
-core extracted from its layout and every other cell simulated from its schematic. The corners are the
+core extracted from its layout and every other cell simulated from its schematic. CI run 8, a clean clone
+of commit 4edc04c (the loop-gain bench's starting guesses and documents), gave every figure the same. The corners are the
 specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
 The model rows compare the real-number model with the transistors, and the logic and flow rows come from
@@ -252,7 +253,8 @@ SIGNOFF PASS is signed off.
 ## Run time
 
 CI run 7 (a clean clone of commit f2055bb) took 1052 s and 7,100 s of CPU on the 8-core design machine
-with nothing else running; .ci/run prints both (ci_seconds and ci_cpu_seconds). CI run 2 of commit
+with nothing else running, and CI run 8 (commit 4edc04c) 1079 s and 7,238 s, each ending in SIGNOFF PASS
+for the channel and the core; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). CI run 2 of commit
 3099539, before the keeper, the NMOS half and the neighbours' 5 us reading, took 1029 s and 6,989 s
 there, and the CI machine passed commit ec1eac6, which differs from 3099539 only in documents, in 883 s.
 The three-channel runs now reach 5 us, and every bench is back at reltol=1e-4 after runs that stopped

@@ -584,6 +584,13 @@ keeps the half at 2000/0.5 um and 300 uA, the fold cascode at 200 um and a 15.9 
 strobes at any corner with 10 or 40 pF. The margins are 73.9, 54.7 and 51.8 deg at tt (40 pF, 10 pF,
 C_S held) and the ENC 678 e at tt.
 
+**Failure: the coupling capacitor on the wrong side of the loop break.** The first NMOS half had its
+coupling capacitor on in, and the loop-gain bench, which breaks the loop between amp_in (the amplifier's
+input) and in, then read margins of 122, 100 and 124 deg (40 pF, 10 pF, C_S held): the half's path ran
+round the break, so the bench measured a loop that the half closed by itself. The capacitor belongs to
+the amplifier's input and sits on amp_in, which the channel ties to in; the bench then read 72.8, 54.2
+and 63.5 deg for that circuit.
+
 **Failure: the reset ended 51 mV short.** With the input back at 600 uA the first recovery run at tt
 ended its reset with csp_out 51 mV under its rest and missed the return row (still outside the band at
 5.1 us). The schmitt cell's replica of the input still ran at the 900 uA input's current density, so

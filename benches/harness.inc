@@ -1,6 +1,7 @@
 * channel in its bench surroundings
 .param code=8 hold_on=0 compare_on=0 cstrip=10p tramp=1n from_zero=0
 .param q1=10p tev=0.4u q0=0 tbl={tev-0.1u}
+.param vcal=0 tcal=1 vcal2=0 tcal2=2
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
@@ -25,8 +26,8 @@ cstrip det 0 {cstrip}
 iev 0 det pwl(0 0 {tev} 0 {tev+25n} {q1/25n} {tev+50n} 0)
 ibl 0 det pwl(0 0 {tbl} 0 {tbl+25n} {q0/25n} {tbl+50n} 0)
 
-* calibration pulser at rest
-vcal pulser 0 0
+* calibration pulser, at rest unless a bench gives it a step
+vcal pulser 0 pwl(0 0 {tcal} 0 {tcal+25n} {vcal} {tcal2} {vcal} {tcal2+25n} {vcal+vcal2})
 rcal pulser cal_in 50
 
 * digital inputs at dvdd levels

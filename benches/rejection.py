@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.parameters import baseline_injection  # noqa: E402
-from measure.rejection import (best_code, closest_null, leak_pct, near_codes, next_code, null_code,  # noqa: E402
+from measure.rejection import (best_code, calibration_search, closest_null, leak_pct, near_codes, next_code, null_code,  # noqa: E402
                                rejection_pct, search_code, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError  # noqa: E402
 from channel_runs import environment, figure, report, run  # noqa: E402
@@ -30,6 +30,9 @@ DIP_LEAD = 2e-9
 # a baseline triangle's charge arrives, on average, this long after it starts
 CENTROID = 25e-9
 STROBE_LIMIT = 2.5e-6
+# the calibration pulser: 1 V for the baseline, 0.1 us later 2 V more, each through 50 ohm in 25 ns
+CAL_BASELINE = 1.0
+CAL_STEP = 2.0
 SEARCH = ["benches/model/pulser.sv", "rtl/cal_search.sv", "benches/logic/search_tb.sv"]
 
 
@@ -77,6 +80,12 @@ class Channel:
 
     def baseline(self, label, code, q0, age, sized):
         return self.submit(f"{label}_c{code}", self.flat_top, code, EVENT, q0, age, sized)
+
+    def calibration(self, code, baseline):
+        """aux_out's level at the read strobe after the calibration's 2 V step, alone with hold_en or
+        0.1 us after its 1 V baseline with cmp_en, as the hold compares them."""
+        name = f"cal_{'base' if baseline else 'zero'}_c{code}"
+        return self.submit(name, self.calibration_level, code, baseline)
 
     def sizing(self, label, age):
         return self.submit(f"{label}_sizing", self.baseline_charge, age)
@@ -128,6 +137,41 @@ end
 .endc
 """
 
+    def calibration_deck(self, code, baseline):
+        event_time = BASELINE_START + RECENT_AGE
+        quiet = BASELINE_START - QUIET_LEAD
+        if baseline:
+            steps = (f".param compare_on=1 tcal={BASELINE_START:.6g} vcal={CAL_BASELINE} "
+                     f"tcal2={event_time:.6g} vcal2={CAL_STEP}")
+        else:
+            steps = f".param hold_on=1 tcal={event_time:.6g} vcal={CAL_STEP}"
+        return f"""
+.include {ROOT}/benches/harness.inc
+.param code={code} q1=0 cstrip={self.strip:.6g} tev={event_time:.6g}
+{steps}
+{self.seed(code)}vtrip trip 0 {{0.75*vdd}}
+.csparam half={{vdd/2}}
+{OPTIONS}
+.control
+save v(aux_out) v(xchan.strobe) v(xchan.rst) v(trip)
+stop when v(xchan.strobe) > trip
+tran 2n {event_time + STROBE_LIMIT:.6g}
+meas tran vquiet find v(aux_out) at={quiet:.6g}
+meas tran treset when v(xchan.rst)=half rise=1
+meas tran tstrobe when v(xchan.strobe)=half rise=1
+meas tran vtop find v(aux_out) at=tstrobe
+let level = vtop - vquiet
+echo "treset = $&treset"
+echo "level = $&level"
+.endc
+"""
+
+    def calibration_level(self, name, code, baseline):
+        output = run(name, self.calibration_deck(code, baseline))
+        if figure(output, "treset", name) < BASELINE_START + RECENT_AGE - 5e-9:
+            raise MeasureError(f"run {name}: a reset started before the calibration step")
+        return figure(output, "level", name)
+
     def flat_top(self, name, code, q1, q0, age, sized=True):
         output = run(name, self.deck(code, q1, q0, age))
         if figure(output, "treset", name) < BASELINE_START + age - 5e-9:
@@ -147,6 +191,24 @@ end
         if measured <= 0:
             raise MeasureError(f"run {name}: the baseline did not move csp_out")
         return TARGET_Q0 * TARGET_Q0 / measured
+
+
+class Calibration:
+    """The start-up search on the transistors: at each trial code the two injections run from rest, and
+    the sign of their level difference stands for the hold comparator's decision."""
+
+    def __init__(self, channel):
+        self.channel = channel
+        self.differences = {}
+
+    def difference(self, code):
+        zero = self.channel.calibration(code, baseline=False)
+        base = self.channel.calibration(code, baseline=True)
+        self.differences[code] = base.result() - zero.result()
+        return self.differences[code]
+
+    def search(self):
+        return calibration_search(self.difference)
 
 
 class Search:
@@ -187,14 +249,13 @@ class Search:
     def null(self):
         return closest_null(self.differences)
 
-    def trim(self):
-        # D(code) is a straight line, so the secant through code 8 and the code that the trim step
-        # predicts gives the null; its nearest code is run as well when it is a third code
-        self.measure(UNTRIMMED)
-        second = self.second_code(UNTRIMMED)
+    def trim(self, start=UNTRIMMED):
+        # D(code) is a straight line, so the secant through the first code and the code that the trim
+        # step predicts gives the null; its nearest code is run as well when it is a third code
+        self.measure(start)
+        second = self.second_code(start)
         self.measure(second)
-        nearest = trim_code(null_code(UNTRIMMED, self.differences[UNTRIMMED],
-                                      second, self.differences[second]))
+        nearest = trim_code(null_code(start, self.differences[start], second, self.differences[second]))
         self.measure(nearest)
         return best_code(self.differences)
 
@@ -273,14 +334,18 @@ def strip_10p():
 
 
 def strip_40p():
-    # a baseline 1.0 us old sets the code, and one 0.1 us old is read at that code. The old one is
-    # injected at 1.0 pC and Q0 is what is left of it at the event, because a charge sized to leave
-    # 1.0 pC after R_F's decay (about 2.3 pC at ff_hot) would start a reset of its own.
+    # The start-up search runs on the transistors, and a baseline 0.1 us old is read at its code. A
+    # baseline 1.0 us old sets a code of its own, and the 0.1 us one is read at that code too. The old
+    # one is injected at 1.0 pC and Q0 is what is left of it at the event, because a charge sized to
+    # leave 1.0 pC after R_F's decay (about 2.3 pC at ff_hot) would start a reset of its own.
     channel = Channel(40e-12, rest())
     try:
-        old = Search(channel, "baseline", OLD_AGE, TARGET_Q0, sized=False)
         recent = Search(channel, "recent", RECENT_AGE)
-        code = old.trim()
+        old = Search(channel, "baseline", OLD_AGE, TARGET_Q0, sized=False)
+        calibration = Calibration(channel)
+        cal_code = calibration.search()
+        # the old baseline's secant starts at the search's code, next to the null, and shares its runs
+        code = old.trim(cal_code)
         plus = channel.event(code, EVENT + 1e-12)
         recent.measure(code)
         event = channel.event(code).result()
@@ -289,6 +354,12 @@ def strip_40p():
         null_recent = step_null(code, recent.differences[code], recent.step(code))
         leaks = old.leaks(slope)
         leaks_recent = recent.leaks(slope)
+
+        cal_plus = channel.event(cal_code, EVENT + 1e-12)
+        recent.measure(cal_code)
+        cal_event = channel.event(cal_code).result()
+        cal_slope = slope_per_pc(cal_event.height, cal_plus.result().height)
+        cal_trimmed = recent.baselines[cal_code]
     finally:
         channel.close()
 
@@ -308,6 +379,12 @@ def strip_40p():
         report(f"leak_c{leak_code}_pct", leak)
     for leak_code, leak in leaks_recent.items():
         report(f"leak_recent_c{leak_code}_pct", leak)
+    report("cal_code", cal_code)
+    report("cal_null_code", closest_null(calibration.differences))
+    report("cal_q0_pc", cal_trimmed.q0 * 1e12)
+    report("cal_trimmed_pct", rejection_pct(cal_event.height, cal_trimmed.height, cal_trimmed.q0 * 1e12, cal_slope))
+    for trial, difference in sorted(calibration.differences.items()):
+        report(f"cal_difference_c{trial}_mv", difference * 1e3)
     report("runs", channel.count)
     report("far_plate_mv", channel.resting.levels["far_plate_mv"])
 

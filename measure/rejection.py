@@ -106,6 +106,20 @@ def step_null(code, difference, step):
     return code - difference / step
 
 
+def calibration_search(difference_at):
+    """Code that the start-up search ends at: from the MSB, each bit is set and kept unless the second
+    flat-top (2 pC 0.1 us after a 1 pC baseline) is above the first (2 pC alone). difference_at(code)
+    gives the second less the first at the trial code."""
+    code = LOWEST_CODE
+    bit = (HIGHEST_CODE + 1) // 2
+    while bit:
+        trial = code | bit
+        if finite_number(difference_at(trial), f"calibration difference at code {trial}") <= 0:
+            code = trial
+        bit //= 2
+    return code
+
+
 def agreement_pct(model, transistors):
     """100 |model - transistors| / transistors, for flat-tops of one event."""
     model = finite_number(model, "model flat-top")

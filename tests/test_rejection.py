@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.rejection import (agreement_pct, best_code, closest_null, leak_pct, near_codes, next_code, null_code,
+from measure.rejection import (agreement_pct, best_code, calibration_search, closest_null, leak_pct, near_codes, next_code, null_code,
                                rejection_pct, search_code, slope_per_pc, step_null, trim_code)
 from measure.waves import MeasureError
 
@@ -238,3 +238,33 @@ def test_search_code_fails_a_search_whose_checks_failed(output):
 def test_search_code_fails_a_missing_or_garbled_output(output):
     with pytest.raises(MeasureError):
         search_code(output)
+
+
+# start-up search on calibration differences
+def searched(null, step=0.7e-3, visited=None):
+    def difference_at(code):
+        if visited is not None:
+            visited.append(code)
+        return step * (code - null)
+    return calibration_search(difference_at)
+
+
+@pytest.mark.parametrize("null, code", [(4.4, 4), (9.6, 9), (0.3, 0), (15.9, 15), (-2.0, 0), (21.0, 15)])
+def test_search_ends_below_the_null(null, code):
+    assert searched(null) == code
+
+
+def test_search_visits_each_bit_from_the_top():
+    visited = []
+    searched(4.4, visited=visited)
+    assert visited == [8, 4, 6, 5]
+
+
+def test_search_on_a_falling_difference_goes_to_the_top():
+    # a sense error that the search cannot notice: every trial looks low
+    assert searched(4.4, step=-0.7e-3) == 15
+
+
+def test_search_stops_on_a_garbled_difference():
+    with pytest.raises(MeasureError):
+        calibration_search(lambda code: math.nan)

@@ -77,25 +77,26 @@ C {lab_pin.sym} 1780 260 0 0 {name=l44 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1820 290 2 0 {name=l45 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1820 260 2 0 {name=l46 sig_type=std_logic lab=vfl}
 T {floor replica, gate at avss like the saturated fco} 1850 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MS3 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MS3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 2 0 {name=l47 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 550 2 0 {name=l49 sig_type=std_logic lab=vfl}
 C {lab_pin.sym} 20 520 2 0 {name=l50 sig_type=std_logic lab=avdd}
-T {10 uA less the ladder} 50 450 0 0 0.2 0.2 {}
+T {10 uA} 50 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RA w=2e-6 l=1.6e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 490 2 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 360 550 2 0 {name=l52 sig_type=std_logic lab=th2}
 T {v_th2 2 mv below v_rep, for the slow end} 410 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=861.2e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 520 0 0 {name=RB w=2e-6 l=833.8e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 490 2 0 {name=l53 sig_type=std_logic lab=th3}
 C {lab_pin.sym} 720 550 2 0 {name=l54 sig_type=std_logic lab=th1}
-C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=561.0e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1080 520 0 0 {name=RC w=2e-6 l=1079.4e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 490 2 0 {name=l55 sig_type=std_logic lab=vcl}
-C {lab_pin.sym} 1080 550 2 0 {name=l56 sig_type=std_logic lab=vfl}
-T {v_th1 at 0.40 of the swing above the floor:
-the calibration's 2 pC through c_cal at its bcs
-value, 1.8 pC, crosses it at ff_hot with 0.1 pC spare} 1130 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 550 2 0 {name=l56 sig_type=std_logic lab=avss}
+T {ladder from v_rep to avss: v_th1 at 0.535 v_rep.
+tied to v_rep rather than to the floor, so that the
+calibration's 1.8 pC at bcs and 3.6 v crosses it
+with 0.2 v to spare and 1 pC at 3.0 v does not} 1130 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 520 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 490 2 0 {name=l57 sig_type=std_logic lab=th1}
 C {lab_pin.sym} 1440 550 2 0 {name=l58 sig_type=std_logic lab=avss}
@@ -238,7 +239,7 @@ C {lab_pin.sym} 0 1850 2 0 {name=l158 sig_type=std_logic lab=avss}
 T {wire load} 50 1750 0 0 0.2 0.2 {}
 C {opin.sym} -400 200 0 0 {name=p5 lab=slow}
 C {opin.sym} -400 240 0 0 {name=p6 lab=vcl}
-C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=RD w=2e-6 l=259.1e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=RD w=2e-6 l=263e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2050 2 0 {name=l159 sig_type=std_logic lab=th2}
 C {lab_pin.sym} 0 2110 2 0 {name=l160 sig_type=std_logic lab=th3}
 T {v_th3 330 mv under v_th2, the slow window} -40 2125 0 0 0.2 0.2 {}
@@ -305,11 +306,11 @@ C {lab_pin.sym} 380 2570 2 0 {name=l203 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 340 2600 0 0 {name=l204 sig_type=std_logic lab=slow_b}
 C {lab_pin.sym} 380 2630 2 0 {name=l205 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 380 2600 2 0 {name=l206 sig_type=std_logic lab=avss}
-C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RC2 w=2e-6 l=187.0e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2520 0 0 {name=RC2 w=2e-6 l=184.2e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2490 2 0 {name=l200 sig_type=std_logic lab=th1}
 C {lab_pin.sym} 0 2550 2 0 {name=l201 sig_type=std_logic lab=vcl}
-T {clamp gate at 0.30 of the swing, so
-that the clamp holds csp_out 0.13 to
+T {clamp gate at 0.457 v_rep, so that
+the clamp holds csp_out 0.13 to
 0.18 v under v_th1 at every corner} -40 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=C4 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2490 2 0 {name=l202 sig_type=std_logic lab=vcl}

@@ -706,6 +706,106 @@ the model stops where the model's own null lies, 8.4 at ss_cold, 2.6 codes under
 Q0 term falls by about 0.7% of Q0 a code. Closing it needs the model to carry the Q0 term that it
 misses (design review finding 28); signoff/pending lists the row as unmet with this figure.
 
+The calibration's step on a 40 pF strip
+---------------------------------------
+
+**Failure: the calibration's step reset after the time-out.** With a 40 pF strip at ff_hot the
+calibration's 2 V step through cal_in (1.80 pC through C_CAL at bcs) took csp_out only 12 to 15 mV past
+V_th1, which then lay 1.71 V under V_Q. At that overdrive the V_th1 comparator took 18 ns, so the reset
+started 46.6 ns after the arm, while the arm's time-out had closed SW_AUX at 36.8 ns. busy pulsed twice,
+C_AUX was emptied for 10 ns at the start of the reset, and the flat-top was 7.5 mV where the step's
+charge on the slope of 2 pC from the strip gives 134 mV. The second injection of each bit, which follows
+a 1 V baseline, read normally, so the start-up search saw its second level 127 to 132 mV above the first
+at every trial and ended at code 0, where the 1 pC baseline 0.1 us old is rejected by 94.82%. 2 pC from
+the strip reset 2.9 ns before the time-out. These figures come from benches/calibration.sp and
+rejection_40p with the start-up search on the transistors, run with `signoff sim` at each corner on
+commit 789e74f. The benches had passed because the search ran only on the model, whose parameters come
+from 10 pF runs and which has no race between the time-out and the reset, and because the 40 pF rows
+took their code from a search on the 10 pC term.
+
+**Cause.** V_th1 was tapped at 0.40 of the span between V_REP and the floor replica, and the two ends
+move against each other, so V_th1 stood near 1.6 V at every corner (1.62, 1.57 and 1.65 V) while V_Q
+follows avdd. V_Q - V_th1 was 1.48, 1.25 and 1.71 V at tt, ss_cold and ff_hot: the charge that reaches
+V_th1 grew with the supply. The step's charge scales with C_F, because C_CAL is a cap_cmim as C_F is,
+so on a 40 pF strip it takes csp_out about 1.73 V under V_Q at every corner.
+
+**What V_th1 must lie between.** Measured under V_Q, the calibration's step reaches about 1.73 V on a
+40 pF strip and 2 pC from the strip about 1.75 V (wcs) to 2.1 V (bcs), and both must cross V_th1 early
+enough that the reset starts before the time-out, about 30 ns after the arm for a triangle's last
+charge. A 1 pC baseline reaches about 1.1 to 1.2 V (bcs) and the neighbours of a 40 pF strip struck
+with 20 pC fall 1.12, 0.98 and 1.34 V at tt, ss_cold and ff_hot (CI run 7), and neither may cross. A V_Q - V_th1 near 1.45 V at every supply would serve
+every case, but the channel has no reference of that kind: the bias current times a resistor follows
+the passives' corner in the same direction as C_F, so its spread in charge is twice the capacitors'. A
+longer time-out would leave the charge of a 1 pC baseline on C_AUX at an event 0.1 us later, and a
+faster comparator gains a few ns where the step stops 15 mV past the threshold.
+
+**Fix.** The ladder now runs from V_REP to avss (RA 1.6 um, RD 263 um, RB 833.8 um, RC2 184.2 um, RC
+1079.4 um), with V_th1 at 0.535 V_REP, the clamp gate vcl at 0.457 V_REP and V_th3 at 0.888 V_REP.
+V_Q - V_th1 becomes 1.45, 1.32 and 1.58 V (thresholds bench at each corner, commit 78d0eb7): the supply
+moves it by 0.47 V per V instead of about 0.84. V_th1 stays 0.21 to 0.26 V above vcl, so the clamp still
+holds csp_out 0.13 to 0.18 V under V_th1. The floor replica's source is 20 um wide, so that it keeps its
+10 uA without the ladder's current, which now comes from V_REP's follower as before.
+
+.. list-table:: Calibration bench and the start-up search on the transistors, 40 pF strip, before (789e74f) and after (78d0eb7) the fix, `signoff sim` at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reset of the step after the arm, ns
+     - 22.6, 22.0
+     - 19.0, 19.9
+     - 46.6, 26.4
+   * - Time-out less that delay, ns
+     - 15.7, 16.3
+     - 20.8, 19.9
+     - -9.7, 10.4
+   * - Time-out less the delay of 2 pC from the strip, ns
+     - 8.2, 9.1
+     - 13.0, 11.2
+     - 2.9, 7.4
+   * - busy pulses of the step
+     - 1, 1
+     - 1, 1
+     - 2, 1
+   * - Flat-top of the step against its charge on the slope, %
+     - 2.6, 2.4
+     - 2.0, 1.3
+     - 94.4, 2.8
+   * - Code of the start-up search on the transistors
+     - 6, 6
+     - 7, 7
+     - 0, 5
+   * - Rejection of 1 pC 0.1 us old at that code, %
+     - 99.34, 99.34
+     - 97.50, 97.49
+     - 94.82, 98.71
+
+With a 10 pF strip (the same bench with cstrip=10p, commit 78d0eb7) the step resets 20.1, 18.4 and
+21.9 ns after the arm, 18.3, 21.4 and 14.9 ns before the time-out, and 2 pC from the strip 11.3, 13.0
+and 10.1 ns before it. The rejection of the 10 pF strip at the model's code (98.76, 97.89 and 99.34%),
+the flat-top error at 10 pC, the start-up times and the CSP's phase margins were rerun at each corner
+on the same commit and moved by no more than their last digit, except the margin with C_S held at
+ss_cold (52.0 to 60.5 deg), where vcl moved down by 90 mV.
+
+**Crossings.** The same bench at the five crossings (commit 78d0eb7) resets the step 10.4 to 20.4 ns
+before the time-out everywhere. 2 pC from a 40 pF strip resets 6.5 to 12.0 ns before it at ss_hot,
+ff_cold, ff_hot_3v0 and ss_cold_bcs, but only 1.0 ns before it at ff_hot_wcs (3.6 V with wcs passives),
+where C_F is largest and V_Q - V_th1 as well (1.58 V), so 2 pC crosses it at 90% of its charge. Before
+the fix 2 pC from a 40 pF strip did not reach V_th1 at all at ff_hot_wcs (1.72 V under V_Q). With V_Q -
+V_th1 proportional to V_REP no single tap serves both ff_hot_wcs and ff_hot_3v0, where a 1 pC baseline
+at bcs must stay above it at 3.0 V; the case is listed in signoff/pending.
+
+The fix costs a crossing as well. At ff_hot_3v0 (ff, 3.0 V, 85 C, bcs) V_Q - V_th1 is now 1.30 V, and
+the neighbours of a 40 pF strip struck with 20 pC fall 1.35 V, so each resets and strobes once
+(xtalk at that crossing, commit 78d0eb7; resets_strobes 4). Before the fix they fell 1.37 V against
+1.36 V and neither reset (the same run on commit 789e74f), with nothing to spare. A 1 pC baseline on a
+10 pF strip does not reach V_th1 there (rejection at that crossing, 99.62%). Keeping those neighbours
+quiet needs V_Q - V_th1 of at least 1.37 V at 3.0 V, which with a tap of V_REP puts it at 1.66 V at
+3.6 V, back at the calibration's failure. Both crossings need a threshold that the supply does not move,
+or a struck input that rises less at fast and hot; the case is listed in signoff/pending.
+
 Bench run time
 --------------
 

@@ -6,7 +6,7 @@ from its netlists and waveforms. Each finding below names the case that failed, 
 the design does about it, and the run that covers it. Findings R1 to R13 come from the first review, S1 to
 S5 from the second, whose cases were then checked against the circuit as built, 14 to 19 from the
 review of the first cut, 20 to 28 from the review of the signed-off channel and of the plan for the
-channel in an array, and 29 to 37 from the review of the channel with C_S. A run named as pending is listed in signoff/pending with its reason.
+channel in an array, 29 to 37 from the review of the channel with C_S, and 38 from a run of the calibration on a 40 pF strip. A run named as pending is listed in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,9 @@ channel in an array, and 29 to 37 from the review of the channel with C_S. A run
        the opposite polarity's configuration and the array's eight-channel runs are planned with them
        (later work, not built).
      - ci_cpu_seconds printed by .ci/run
+   * - 38
+     - 40 pF strip at ff_hot: the calibration's 1.80 pC stopped 12 mV past V_th1, reset after the
+       time-out, and the search ended at code 0.
+     - serious
+     - V_th1 and vcl tapped from V_REP to avss.
+     - calibration bench; rejection_40p_cal

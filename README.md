@@ -50,7 +50,7 @@ one busy pulse.
 | Cell | Contents | avdd current (tt) |
 |---|---|---|
 | csp | PMOS input (960/1 um, 600 uA) with a PMOS cascode, NMOS half on the fold node (2000/0.5 um, 300 uA, gate AC-coupled to in by 15.9 pF and biased from a replica through 50 Mohm), NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (15 uA from its own low-overdrive bias, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim, a 24 Mohm keeper from the far plate to x | 0.92 mA |
-| schmitt | replicas of the CSP input (at its current density), follower and floor, one rhigh ladder for V_th1, V_th2, V_th3 and the clamp gate vcl (0.30 of the swing), three comparators and a latch | 204 uA |
+| schmitt | replicas of the CSP input (at its current density), follower and floor, one rhigh ladder from V_REP to avss for V_th2, V_th3 (0.888 V_REP), V_th1 (0.535 V_REP) and the clamp gate vcl (0.457 V_REP), three comparators and a latch | 206 uA |
 | core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) |
 | sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 22 uA |
 | lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 54 uA |
@@ -105,12 +105,26 @@ baseline with hold_en, waits out cal_in's 50 us fall, injects 2 pC 0.1 us after 
 cmp_en, and clears the bit when cmp_out says that the second flat-top is higher. flow/run.py takes it
 through the kit's stock OpenROAD flow at the slow and fast library corners (`make flow`).
 
+V_th1 is a fraction of V_REP, so the charge that reaches it follows V_Q and no longer grows with the
+supply as fast as V_Q does: the calibration's 2 V step through C_CAL, 1.80 pC at bcs, crosses it on a
+40 pF strip at 3.6 V early enough that the reset starts before the arm's time-out. benches/calibration.sp
+holds this at every corner: on a 40 pF strip it drives the calibration's 2 V step with hold_en, then
+2 pC from the strip, then the calibration's 1 V baseline step, whose arm times out, and prints the busy
+pulses of each, the step's flat-top against its charge on the slope of the 2 pC event, and the time by
+which each reset precedes the time-out.
+
 The benches that use them are command benches in signoff/channel.toml: `model` compares the model's 10 pC
 flat-top with the transistors' at each corner, `logic` runs the search around the model at the parameter
 sets in tests/cases/model_*.txt against an exhaustive sweep of every code, with a start during a search
 and a reset in the middle of one, and an Icarus reset test, and `flow` prints the flow's violations and
 slacks. The rejection bench runs the search on the model at each corner and mismatch sample and checks
-the transistors at the code it finds. doc/datasheet.rst is the channel's reference manual.
+the transistors at the code it finds. The model's parameters come from 10 pF runs, so with a 40 pF strip
+rejection_40p runs the search on the transistors: at each trial code the two injections of the
+calibration run from rest through cal_in, and the sign of the difference of their aux_out levels at the
+read strobe stands for the hold comparator's decision. It then reads a 1 pC baseline 0.1 us old at the
+code found (row rejection_40p_cal). The hold's own errors are left out there; the whole search with the
+real logic and the hold, from power-up, is a record outside CI. doc/datasheet.rst is the channel's
+reference manual.
 
 ## Array strip model
 

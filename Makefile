@@ -86,3 +86,8 @@ model-calibration:
 
 clean:
 	rm -rf build
+
+# the start-up search's logic against the transistor channel from power-up, 40 pF strip, outside CI
+.PHONY: startup-search
+startup-search: netlist layout
+	$(PYTHON) startup_search/run.py

@@ -24,6 +24,12 @@ alone, so the reset ends at V_th2, just below the resting level V_Q, whatever th
 read strobe comes 0.6 us after the reset ends, and SW_AUX closes 1.0 us after it. An arm that no reset
 follows closes SW_AUX again after 35 ns, so a baseline 0.1 us before an event leaves C_AUX empty.
 
+The thresholds are taps of one ladder from V_REP, a replica of V_Q, to avss: V_th1 at 0.535 V_REP,
+V_th3 at 0.888 V_REP and the clamp gate at 0.457 V_REP. V_Q - V_th1 is 1.45, 1.32 and 1.58 V at tt,
+ss_cold and ff_hot. The calibration's 2 pC and 2 pC from a 40 pF strip cross V_th1 early enough that
+their reset starts at least 5 ns before the arm's time-out at every corner, while a 1 pC baseline and
+the neighbours of a struck strip stay above it.
+
 .. list-table:: One 10 pC event at tt, 10 pF strip (a scratch transistor run of benches/harness.inc with the core extracted, on the circuits of commit 4869357, outside CI and not kept as a bench)
    :header-rows: 1
 
@@ -233,6 +239,12 @@ rises. rst_n clears every register at once and is released on the clock after tw
 A whole search takes about 0.58 ms. The baseline comes one clock (0.1 us) before the calibration charge,
 the spacing of the rejection row, so that the residue of R_F's decay and the chain's lag behind it are
 trimmed as the row sees them.
+
+With a 40 pF strip the search was run on the transistors from power-up, the logic in Icarus against the
+whole channel (doc/startup_search.rst). It ends at codes 5, 6 and 4 at tt, ss_cold and ff_hot, where a
+1 pC baseline 0.1 us old is rejected by 98.13%, 96.34% and 99.96%. The first comparison's kick on the
+first held value, from the second's step away from its power-up level, is 0.47, 0.94 and -0.34 mV, and
+the first decision is right at every corner.
 
 Results
 -------

@@ -806,6 +806,23 @@ quiet needs V_Q - V_th1 of at least 1.37 V at 3.0 V, which with a tap of V_REP p
 3.6 V, back at the calibration's failure. Both crossings need a threshold that the supply does not move,
 or a struck input that rises less at fast and hot; the case is listed in signoff/pending.
 
+**The whole search from power-up.** `make startup-search` runs rtl/cal_search.sv in Icarus inside
+ngspice (d_cosim) against the transistor channel with a 40 pF strip, from a 10 us ramp of avdd, dvdd
+and the bias source, with the pulser and the digital pins as the operating conditions give them
+(doc/startup_search.rst, circuits of commit 0eae48a). The search ends at codes 5, 6 and 4 at tt,
+ss_cold and ff_hot, one code under the search that takes each decision from two injections run from
+rest (6, 7 and 5 in rejection_40p). The 1 pC baseline 0.1 us old is rejected by 98.13% and 96.34% at
+codes 5 and 6 (scratch runs of the rejection_40p runs at a given code, tt and ss_cold) and by 99.96%
+at code 4 at ff_hot (rejection_40p_recent), so the row's 95% holds at the codes that the chip's own
+search finds. The first decision is right at every corner. held2 steps 129, 309 and -74 mV from its
+power-up level at the first comparison and kicks held1 by 0.47, 0.94 and -0.34 mV, 0.5 to 1.4 codes;
+at ss_cold the held difference at code 8 was 0.44 mV, so the first decision there has the least to
+spare. Two terms that the rows do not see move the decisions. The held difference lies 0.05 to 0.67 mV
+above the aux_out difference at every bit, which pushes the search toward lower codes, and the aux_out
+differences within the sequence lie 0.38 to 3.92 mV above those of injections from rest at ff_hot,
+most at the first bit, where csp_out was still moving by 0.2 mV over the 5 us before the start.
+Neither was traced further.
+
 Bench run time
 --------------
 

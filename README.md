@@ -122,8 +122,10 @@ the transistors at the code it finds. The model's parameters come from 10 pF run
 rejection_40p runs the search on the transistors: at each trial code the two injections of the
 calibration run from rest through cal_in, and the sign of the difference of their aux_out levels at the
 read strobe stands for the hold comparator's decision. It then reads a 1 pC baseline 0.1 us old at the
-code found (row rejection_40p_cal). The hold's own errors are left out there; the whole search with the
-real logic and the hold, from power-up, is a record outside CI. doc/datasheet.rst is the channel's
+code found (row rejection_40p_cal). The hold's own errors are left out there. The whole search with the
+real logic and the hold, from power-up, is a record outside CI (doc/startup_search.rst): it ends one code
+lower at each corner, where the rejection still holds (design notes, The calibration's step on a 40 pF
+strip). doc/datasheet.rst is the channel's
 reference manual.
 
 ## Array strip model
@@ -251,7 +253,9 @@ outside CI, and writes doc/crossings.rst. `make doc/core_layout.png` redraws the
 `make model-calibration` make the model's records (the flat-top from 2 to 20 pC in 0.25 pC steps, and a
 whole calibration with the sweep of every code) from tests/cases/model_typical.txt, or from the set named
 by MODEL_PARAMETERS. `make datasheet` runs the benches behind the datasheet's curves at the three corners
-and draws them.
+and draws them. `make startup-search` runs the whole start-up search, rtl/cal_search.sv in Icarus inside
+ngspice against the transistor channel with a 40 pF strip, from power-up at the three corners, and
+writes doc/startup_search.rst (about 20 minutes a corner).
 
 ## Tools
 

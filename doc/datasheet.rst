@@ -249,8 +249,8 @@ the first decision is right at every corner.
 Results
 -------
 
-Every figure below comes from the signoff run of the project's CI on a clean clone of commit f2055bb
-(CI run 7), with the core extracted from its layout and the other cells simulated from their schematics,
+Every figure below comes from the signoff run of the project's CI on a clean clone of commit 7a4fed3
+(CI run 9), with the core extracted from its layout and the other cells simulated from their schematics,
 except where the source column says otherwise. The logic's figures do not depend on a process corner and
 stand under tt. The curves below were drawn from the same CI run.
 
@@ -273,44 +273,44 @@ stand under tt. The curves below were drawn from the same CI run.
    * - Flat-top error against (C_LPF/C_F)(Q1/C_AUX)
      - at most 10%
      - 5.77%
-     - 5.87%
+     - 5.84%
      - 5.73%
      - transistors, core extracted
    * - INL, 2 to 20 pC
      - at most 1% FS
-     - 0.029%
-     - 0.022%
-     - 0.053%
+     - 0.028%
+     - 0.021%
+     - 0.042%
      - transistors, core extracted
    * - Rejection of 1 pC under 10 pC, at the model's code
      - at least 95%
-     - 98.75%
-     - 97.88%
-     - 99.35%
+     - 98.76%
+     - 97.89%
+     - 99.34%
      - transistors at the model's code
    * - Rejection under mismatch, 10 samples
      - at least 95%
-     - 97.38% to 99.51%
+     - 97.39% to 99.50%
      - 
      - 
      - transistors at each sample's model code
    * - Rejection at code 8
      - printed
-     - 98.75%
-     - 96.80%
-     - 99.49%
+     - 98.76%
+     - 96.79%
+     - 99.50%
      - transistors, core extracted
    * - Rejection on aux_out's level above its quiet value
      - printed
-     - 98.16%
-     - 98.58%
-     - 97.87%
+     - 98.17%
+     - 98.59%
+     - 97.86%
      - transistors at the model's code
    * - CSP gain nonlinearity, 0 to 0.8 pC
      - at most 1%
-     - 0.248%
-     - 0.266%
-     - 0.234%
+     - 0.250%
+     - 0.260%
+     - 0.227%
      - transistors, core extracted
    * - ENC, 10 pF, CR-RC2 with 1 us
      - at most 1000 e
@@ -320,39 +320,39 @@ stand under tt. The curves below were drawn from the same CI run.
      - transistors, .noise estimate
    * - Return after 20 pC
      - at most 5 us
-     - 3.55 us
-     - 3.61 us
-     - 3.48 us
+     - 3.56 us
+     - 3.64 us
+     - 3.46 us
      - transistors, core extracted
    * - Return under mismatch, 10 samples
      - at most 5 us
-     - 3.50 us to 3.64 us
+     - 3.50 us to 3.65 us
      - 
      - 
      - transistors, core extracted
    * - Return after 20 pC, 40 pF strip
      - at most 5 us
-     - 3.55 us
-     - 3.62 us
-     - 3.50 us
+     - 3.56 us
+     - 3.65 us
+     - 3.48 us
      - transistors, core extracted
    * - Return of 20 pC 10 us after 20 pC
      - at most 5 us
-     - 3.55 us
-     - 3.61 us
-     - 3.47 us
+     - 3.56 us
+     - 3.65 us
+     - 3.46 us
      - transistors, core extracted
    * - Flat-top of 20 pC 10 us after 20 pC, against the first
      - at most 0.2%
-     - 0.041%
-     - 0.020%
-     - 0.065%
+     - 0.027%
+     - 0.016%
+     - 0.052%
      - transistors, core extracted
    * - Input from 100 ns after a 20 pC event's start to the reset's end
      - at most 20 mV
      - 3.8 mV
-     - 3.1 mV
-     - 4.8 mV
+     - 3.3 mV
+     - 4.6 mV
      - transistors, core extracted
    * - CSP phase margin, 40 pF
      - at least 55 deg
@@ -364,13 +364,13 @@ stand under tt. The curves below were drawn from the same CI run.
      - at least 45 deg
      - 54.7 deg
      - 53.6 deg
-     - 55.5 deg
+     - 55.6 deg
      - transistors, loop gain
    * - CSP phase margin with C_S held, worse of 10 and 40 pF
      - at least 45 deg
-     - 51.8 deg
-     - 52.0 deg
-     - 53.0 deg
+     - 51.7 deg
+     - 60.5 deg
+     - 52.9 deg
      - transistors, loop gain
    * - Integrator phase margin, worse of SW_AUX open and closed
      - at least 45 deg
@@ -380,7 +380,7 @@ stand under tt. The curves below were drawn from the same CI run.
      - transistors, loop gain
    * - Supply power, idle
      - at most 6 mW
-     - 4.41 mW
+     - 4.42 mW
      - 
      - 
      - transistors, transient
@@ -393,14 +393,56 @@ stand under tt. The curves below were drawn from the same CI run.
    * - Rejection, 40 pF, baseline 1 us old, own search
      - at least 95%
      - 99.72%
-     - 99.53%
-     - 99.49%
+     - 99.52%
+     - 99.42%
      - transistors, core extracted
    * - Rejection, 40 pF, baseline 0.1 us old
      - 95% (stretch)
      - 99.34%
-     - 97.50%
-     - 99.97%
+     - 97.49%
+     - 99.96%
+     - transistors, core extracted
+   * - Rejection, 40 pF, baseline 0.1 us old, at the code of the search on the transistors
+     - at least 95%
+     - 99.34%
+     - 97.49%
+     - 98.71%
+     - transistors, core extracted
+   * - busy pulses of the calibration's 2 V step, 40 pF
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - transistors, core extracted
+   * - The step's flat-top against its charge on the slope of 2 pC, 40 pF
+     - at most 5%
+     - 2.36%
+     - 1.33%
+     - 2.80%
+     - transistors, core extracted
+   * - The step's reset before the time-out, 40 pF
+     - at least 5 ns
+     - 16.3 ns
+     - 19.9 ns
+     - 10.4 ns
+     - transistors, core extracted
+   * - busy pulses of 2 pC, 40 pF
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - transistors, core extracted
+   * - Reset of 2 pC before the time-out, 40 pF
+     - at least 5 ns
+     - 9.1 ns
+     - 11.2 ns
+     - 7.4 ns
+     - transistors, core extracted
+   * - Resets from the calibration's 1 V step, 40 pF
+     - 0
+     - 0
+     - 0
+     - 0
      - transistors, core extracted
    * - busy pulses per event
      - exactly 1
@@ -422,21 +464,21 @@ stand under tt. The curves below were drawn from the same CI run.
      - array strip model, three channels
    * - Neighbour's flat-top for 10 pC beside 20 pC, 10 pF
      - at most 1%
-     - 0.035%
-     - 0.031%
-     - 0.047%
+     - 0.033%
+     - 0.019%
+     - 0.057%
      - array strip model, three channels
    * - Neighbours' csp_out 5 us after 20 pC on the middle strip, 10 and 40 pF
      - at most 10 mV
-     - 1.6 and 7.0 mV
-     - 1.3 and 6.0 mV
-     - 1.0 and 4.4 mV
+     - 1.6 and 6.9 mV
+     - 1.4 and 6.4 mV
+     - 1.0 and 4.2 mV
      - array strip model, three channels
    * - Neighbours' far plate 5 us after 20 pC on the middle strip, 10 and 40 pF
      - at most 1 mV
-     - 0.50 and 0.83 mV
-     - 0.37 and 0.90 mV
-     - 0.72 and 0.69 mV
+     - 0.50 and 0.84 mV
+     - 0.38 and 0.89 mV
+     - 0.72 and 0.71 mV
      - array strip model, three channels
    * - Far plate from x at the operating point
      - at most 0.25 mV
@@ -446,7 +488,7 @@ stand under tt. The curves below were drawn from the same CI run.
      - transistors, operating point
    * - Supply power, idle, project budget
      - at most 4.5 mW
-     - 4.41 mW
+     - 4.42 mW
      - 
      - 
      - transistors, transient
@@ -482,9 +524,9 @@ stand under tt. The curves below were drawn from the same CI run.
      - model, parameters from the channel
    * - Model against transistors at 10 pC
      - at most 2%
-     - 0.39%
-     - 0.44%
-     - 0.46%
+     - 0.40%
+     - 0.43%
+     - 0.48%
      - model and transistors
    * - Calibration bench failures
      - 0
@@ -524,9 +566,10 @@ stand under tt. The curves below were drawn from the same CI run.
      - layout
 
 The calibration search on the model ends at codes 8, 9 and 7 at tt, ss_cold and ff_hot, where the
-channel's own null of the 10 pC Q0 term lies at 9.2, 11.0 and 7.6, and at codes 5 to 10 over the
-mismatch samples, whose nulls lie at 7.4 to 10.7. With a 40 pF strip the null lies at 6.2, 7.4 and 4.4
-(baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old). The flat-top at code 8 lies 5.8% under
+channel's own null of the 10 pC Q0 term lies at 9.2, 10.9 and 7.6, and at codes 5 to 10 over the
+mismatch samples, whose nulls lie at 7.4 to 10.7. With a 40 pF strip the null lies at 6.2, 7.4 and 4.5
+(baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old), and the search on the transistors ends at codes
+6, 7 and 5. The flat-top at code 8 lies 5.8% under
 (C_LPF/C_F)(Q1/C_AUX), because I_res2/I_res1 is 0.937 there. The logic is unchanged since the CI run of commit 3dc064f, in whose flow the
 synthesised logic held 184 cells of the kit's standard library, 43 of them flip-flops, in 3,478 um2.
 
@@ -575,9 +618,9 @@ delays and the ctrl timings are design values.
      - 0.9368
      - 0.9374
    * - V_Q, V_th1, V_th2, V_th3
-     - 3.108, 1.625, 3.099, 2.758 V
-     - 2.831, 1.578, 2.823, 2.535 V
-     - 3.380, 1.662, 3.367, 2.973 V
+     - 3.108, 1.659, 3.099, 2.754 V
+     - 2.831, 1.511, 2.823, 2.508 V
+     - 3.380, 1.803, 3.368, 2.993 V
    * - V_AUX0
      - 0.643 V
      - 0.691 V
@@ -601,17 +644,17 @@ agreed with a bisection through the switches within 0.06 mV. The held-node drift
 the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
 of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
 over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term
-lies at 8.7, 8.4 and 9.7 (CI run 7), against the channel's 9.2, 11.0 and 7.6: 2.6 codes under it at
-ss_cold and 2.1 above it at ff_hot. An earlier run traced about 3% of Q0 at ff_hot to a tail of C_AUX's
+lies at 8.7, 8.3 and 9.8 (CI run 9), against the channel's 9.2, 10.9 and 7.6: 2.6 codes under it at
+ss_cold and 2.2 above it at ff_hot. An earlier run traced about 3% of Q0 at ff_hot to a tail of C_AUX's
 emptying that the channel's aux_out holds at the event and the model's does not; the rest was not
 traced. The calibration's 2 pC on cal_in lands within 2 codes of the channel's null at each corner.
 
 Outside CI, `make model-linearity` sweeps the flat-top from 2 to 20 pC in 0.25 pC steps and
 `make model-calibration` records a whole calibration with the sweep of every code, both on
 tests/cases/model_typical.txt unless MODEL_PARAMETERS names another set; the records below use the sets
-that the model bench of CI run 7 wrote at each corner.
+that the model bench of CI run 9 wrote at each corner.
 
-.. list-table:: Records on the model (benches/model_records.py, as make model-linearity and make model-calibration run it, with the parameter sets of CI run 7, commit f2055bb)
+.. list-table:: Records on the model (benches/model_records.py, as make model-linearity and make model-calibration run it, with the parameter sets of CI run 9, commit 7a4fed3)
    :header-rows: 1
 
    * - Parameter set
@@ -621,21 +664,21 @@ that the model bench of CI run 7 wrote at each corner.
      - Best code
      - Search
    * - tt
-     - 0.035% FS
-     - 67.79 mV/pC
-     - -0.89, -0.18, +0.51 mV
+     - 0.033% FS
+     - 67.78 mV/pC
+     - -0.89, -0.17, +0.52 mV
      - 8
      - 8
    * - ss_cold
-     - 0.031% FS
+     - 0.033% FS
      - 61.56 mV/pC
-     - -1.51, -0.78, -0.11 mV
+     - -1.49, -0.77, -0.09 mV
      - 9
      - 9
    * - ff_hot
-     - 0.046% FS
+     - 0.037% FS
      - 75.44 mV/pC
-     - -0.35, +0.34, +1.04 mV
+     - -0.42, +0.26, +0.96 mV
      - 8
      - 7
 
@@ -671,7 +714,7 @@ Curves
    The drawn core: sinks with their trim in one row with end dummies, C_F and C_LPF in a common-centroid
    square inside a dummy ring.
 
-doc/plot_datasheet.py drew the four curves from the folder of CI run 7, a clean clone of commit f2055bb
-(`python3 doc/plot_datasheet.py --signoff-run build/signoff/channel --commit f2055bb`), and
+doc/plot_datasheet.py drew the four curves from the folder of CI run 9, a clean clone of commit 7a4fed3
+(`python3 doc/plot_datasheet.py --signoff-run build/signoff/channel --commit 7a4fed3`), and
 doc/plot_core_layout.py drew the layout. `make datasheet` runs the same benches at the three corners
 outside CI and draws the curves from them.

@@ -1104,6 +1104,19 @@ by half again under load.
      - 
      - 9347, 6613
 
+**The calibration bench and the search on the transistors.** CI run 9 (a clean clone of commit 7a4fed3)
+took 1,582 s and 11,255 s of CPU. A clean clone of commit ea0925c, the channel before these benches and
+the threshold change, ran right after it on the same machine in 1,296 s and 8,476 s, where CI run 7 of
+the same circuits had taken 1,052 s and 7,100 s, so the machine ran about 19% slower that day. Summed
+over each bench's runs, the wall times of rejection_40p grew from 442 s to 1,096 s (two runs at a time)
+and the calibration bench added 271 s; the other benches took 5 to 50% longer in CI run 9 than in the
+run of ea0925c, with the load that the new runs add beside them. Each of the search's channel runs takes
+about 40 s of CPU at tt, as much as a 10 pC event, because the reset and the read strobe of 2 pC cover
+most of its 1.3 us. Stopping those runs 0.2 us after the reset, where aux_out's level agreed with the
+read strobe's within 0.07 mV in both runs of a pair and their difference within 0.001 mV, made a run
+slower (67 s against 41 s), because the stop and resume of the control language cut the time step; it
+was not kept. Both aims are missed and listed in signoff/pending.
+
 **Model parameters.** One run gives C_F, R_F, C_AUX, C_LPF, the chain's delay, C_CAL, the clamp level,
 C_S and the far plate's room: the 20 pC event that the clamp holds now follows the strip event and the
 calibration step in the chain run. The sink currents come from one transient through eleven sink states

@@ -141,9 +141,8 @@ against its 10 pC alone, at 10 pF.
 
 ## Results
 
-All figures come from the signoff run of .ci/run on a clean clone of commit f2055bb (CI run 7), with the
-core extracted from its layout and every other cell simulated from its schematic. CI run 8, a clean clone
-of commit 4edc04c (the loop-gain bench's starting guesses and documents), gave every figure the same. The corners are the
+All figures come from the signoff run of .ci/run on a clean clone of commit 7a4fed3 (CI run 9), with the
+core extracted from its layout and every other cell simulated from its schematic. The corners are the
 specification's conditions: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
 85 C, bcs passives). Mismatch rows use 10 fixed seeds at tt. Rows marked project are the project's own.
 The model rows compare the real-number model with the transistors, and the logic and flow rows come from
@@ -153,53 +152,59 @@ model.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical: flat-top error at 10 pC | at most 10% | 5.77% |  |  | met |
-| function | at most 10% | 5.77% | 5.87% | 5.73% | met |
-| inl, 2 to 20 pC | at most 1% FS | 0.029% | 0.022% | 0.053% | met |
-| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.75% | 97.88% | 99.35% | met |
-| rejection_untrimmed (code 8) | printed | 98.75% | 96.80% | 99.49% |  |
-| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.248% | 0.266% | 0.234% | met |
+| function | at most 10% | 5.77% | 5.84% | 5.73% | met |
+| inl, 2 to 20 pC | at most 1% FS | 0.028% | 0.021% | 0.042% | met |
+| rejection, 1 pC under 10 pC, at the model's code | at least 95% | 98.76% | 97.89% | 99.34% | met |
+| rejection_untrimmed (code 8) | printed | 98.76% | 96.79% | 99.50% |  |
+| csp_nonlinearity, 0 to 0.8 pC | at most 1% | 0.250% | 0.260% | 0.227% | met |
 | enc, 10 pF, CR-RC2 1 us | at most 1000 e | 678 e | 546 e | 869 e | met |
-| return after 20 pC | at most 5 us | 3.55 us | 3.61 us | 3.48 us | met |
+| return after 20 pC | at most 5 us | 3.56 us | 3.64 us | 3.46 us | met |
 | csp_phase_margin, 40 pF | at least 55 deg | 73.9 deg | 74.2 deg | 73.7 deg | met |
-| csp_phase_margin_10p | at least 45 deg | 54.7 deg | 53.6 deg | 55.5 deg | met |
+| csp_phase_margin_10p | at least 45 deg | 54.7 deg | 53.6 deg | 55.6 deg | met |
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
-| power, idle | at most 6 mW | 4.41 mW |  |  | met |
+| power, idle | at most 6 mW | 4.42 mW |  |  | met |
 | startup, idle after the supply ramp | at most 50 us | 8.6 us | 16.4 us | 5.6 us | met |
-| model_agreement, model against transistors at 10 pC | at most 2% | 0.39% | 0.44% | 0.46% | met |
+| model_agreement, model against transistors at 10 pC | at most 2% | 0.40% | 0.43% | 0.48% | met |
 | logic_bench, failed checks | 0 | 0 |  |  | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
 | flow_violations | 0 | 0 |  |  | met |
 | flow_slack_slow, 5% derate | at least 0 ns | 0.373 ns |  |  | met |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.128 ns |  |  | met |
 | busy_pulses per event (project) | exactly 1 | 1 | 1 | 1 | met |
-| return_40p, 40 pF strip (project) | at most 5 us | 3.55 us | 3.62 us | 3.50 us | met |
-| rejection_40p, baseline 1 us old (project) | at least 95% | 99.72% | 99.53% | 99.49% | met |
-| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.34% | 97.50% | 99.97% | met |
+| return_40p, 40 pF strip (project) | at most 5 us | 3.56 us | 3.65 us | 3.48 us | met |
+| rejection_40p, baseline 1 us old, own search (project) | at least 95% | 99.72% | 99.52% | 99.42% | met |
+| rejection_40p_recent, baseline 0.1 us old (project, stretch) | at least 95% | 99.34% | 97.49% | 99.96% | met |
+| rejection_40p_cal, baseline 0.1 us old, at the search on the transistors (project) | at least 95% | 99.34% | 97.49% | 98.71% | met |
+| calibration_busy_pulses, the calibration's 2 V step, 40 pF (project) | exactly 1 | 1 | 1 | 1 | met |
+| calibration_flat_top, the step against its charge on the 2 pC slope (project) | at most 5% | 2.36% | 1.33% | 2.80% | met |
+| calibration_reset_margin, reset of the step before the time-out (project) | at least 5 ns | 16.3 ns | 19.9 ns | 10.4 ns | met |
+| strip_2pc_busy_pulses, 2 pC from a 40 pF strip (project) | exactly 1 | 1 | 1 | 1 | met |
+| strip_2pc_reset_margin, its reset before the time-out (project) | at least 5 ns | 9.1 ns | 11.2 ns | 7.4 ns | met |
+| calibration_baseline_resets, the calibration's 1 V step (project) | 0 | 0 | 0 | 0 | met |
 | input_stress (project) | at most 3.6 V | 2.74 V | 2.42 V | 3.06 V | met |
 | hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
-| in_hold, 20 pC, 10 pF (project) | at most 20 mV | 3.8 mV | 3.1 mV | 4.8 mV | met |
-| csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 51.8 deg | 52.0 deg | 53.0 deg | met |
-| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.55 us | 3.61 us | 3.47 us | met |
-| return_rate_flat_top, against the first (project) | at most 0.2% | 0.041% | 0.020% | 0.065% | met |
-| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.035% | 0.031% | 0.047% | met |
+| in_hold, 20 pC, 10 pF (project) | at most 20 mV | 3.8 mV | 3.3 mV | 4.6 mV | met |
+| csp_phase_margin_cs, C_S held, worse of 10 and 40 pF (project) | at least 45 deg | 51.7 deg | 60.5 deg | 52.9 deg | met |
+| return_rate, 20 pC 10 us after 20 pC (project) | at most 5 us | 3.56 us | 3.65 us | 3.46 us | met |
+| return_rate_flat_top, against the first (project) | at most 0.2% | 0.027% | 0.016% | 0.052% | met |
+| xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.033% | 0.019% | 0.057% | met |
 | far_plate_rest, far plate from x at the operating point (project) | at most 0.25 mV | 0.16 mV | 0.20 mV | 0.11 mV | met |
-| power_budget, idle (project) | at most 4.5 mW | 4.41 mW |  |  | met |
+| power_budget, idle (project) | at most 4.5 mW | 4.42 mW |  |  | met |
 | xtalk_resets, neighbours of 20 pC, resets and strobes (project) | 0 | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | met |
-| xtalk_after, neighbour's csp_out 5 us after (project) | at most 10 mV | 1.6 mV at 10 pF, 7.0 mV at 40 pF | 1.3 mV at 10 pF, 6.0 mV at 40 pF | 1.0 mV at 10 pF, 4.4 mV at 40 pF | met |
-| xtalk_after_plate, neighbour's far plate 5 us after (project) | at most 1 mV | 0.50 mV at 10 pF, 0.83 mV at 40 pF | 0.37 mV at 10 pF, 0.90 mV at 40 pF | 0.72 mV at 10 pF, 0.69 mV at 40 pF | met |
-| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.38% to 99.51% | | | met |
-| return_mismatch, 10 samples | at most 5 us | 3.50 us to 3.64 us | | | met |
-
-
+| xtalk_after, neighbour's csp_out 5 us after (project) | at most 10 mV | 1.6 mV at 10 pF, 6.9 mV at 40 pF | 1.4 mV at 10 pF, 6.4 mV at 40 pF | 1.0 mV at 10 pF, 4.2 mV at 40 pF | met |
+| xtalk_after_plate, neighbour's far plate 5 us after (project) | at most 1 mV | 0.50 mV at 10 pF, 0.84 mV at 40 pF | 0.38 mV at 10 pF, 0.89 mV at 40 pF | 0.72 mV at 10 pF, 0.71 mV at 40 pF | met |
+| rejection_mismatch, 10 samples, at the model's code | at least 95% | 97.39% to 99.50% | | | met |
+| return_mismatch, 10 samples | at most 5 us | 3.50 us to 3.65 us | | | met |
 | core_trim, extracted core alone | at most 0.6% | 0.39% | 0.39% | 0.21% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
 The channel's configuration and the core's both end in SIGNOFF PASS (the core: DRC, LVS, extraction,
-core_trim and the planted layout fault); signoff/pending lists the pile-up pin as not built yet and the
-stretch rejection at ss_cold as unmet. Only
-a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
+core_trim and the planted layout fault). signoff/pending lists the pile-up pin as not built yet, the
+stretch rejection at ss_cold as unmet, and two cases of the crossings outside CI as unmet (2 pC from a
+40 pF strip at ff_hot_wcs resets 1.0 ns before the time-out, and the neighbours of a 40 pF strip reset
+at ff_hot_3v0). Only a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
 of the channel are caught: the CSP's pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function,
 a reversed decision in the search by logic_bench, a 5 um gate on the clamp by csp_phase_margin_cs, and a
 keeper ten times too long by far_plate_rest.
@@ -208,21 +213,29 @@ The model's flat-top at 10 pC is 0.676, 0.615 and 0.752 V at tt, ss_cold and ff_
 and 0.749 V from the transistors; at code 8 it lies 5.8% under (C_LPF/C_F)(Q1/C_AUX), because sink 2 is
 drawn so that the Q0 term's null sits in the middle of the trim range, where I_res2/I_res1 is about 0.94.
 The calibration search on the model ends at codes 8, 9 and 7, where the channel's own null of the 10 pC
-Q0 term lies at 9.2, 11.0 and 7.6 and the model's own at 8.7, 8.4 and 9.7, and at codes 5 to 10 over the
+Q0 term lies at 9.2, 10.9 and 7.6 and the model's own at 8.7, 8.3 and 9.8, and at codes 5 to 10 over the
 10 mismatch samples, whose own nulls lie at 7.4 to 10.7. With a 40 pF strip the null lies at 6.2, 7.4
-and 4.4 (baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old): every null lies between codes 4.0 and
-11.0, with at least 2 codes to spare at each end of the range. The 98% stretch of rejection is met at
-tt and ff_hot and missed at ss_cold (97.88%), where the model's null lies 2.6 codes under the channel's;
-signoff/pending lists it. On aux_out's level above its quiet value the trimmed rejection is 98.2%, 98.6%
-and 97.9%, and C_AUX holds -0.4, +0.4 and -1.1 mV at the event.
+and 4.5 (baseline 1 us old) and 6.7, 9.5 and 4.0 (0.1 us old), and the search on the transistors ends
+at codes 6, 7 and 5, where the calibration's own difference crosses zero at 6.7, 7.7 and 5.3. Every null
+lies between codes 4.0 and 10.9, with at least 2 codes to spare at each end of the range. The 98%
+stretch of rejection is met at tt and ff_hot and missed at ss_cold (97.89%), where the model's null lies
+2.6 codes under the channel's; signoff/pending lists it. On aux_out's level above its quiet value the
+trimmed rejection is 98.2%, 98.6% and 97.9%, and C_AUX holds -0.4, +0.4 and -1.1 mV at the event.
 
-While 20 pC arrives the struck input rises 78, 72 and 90 mV with 10 pF strips and 71, 65 and 80 mV with
-40 pF, and from 100 ns after the event's start it stays within 3.8, 3.1 and 4.8 mV of rest (10 pF). The
-neighbours of a 40 pF strip fall 1.12, 0.98 and 1.34 V, short of their V_th1; each arms once (one busy
-pulse) and neither resets nor strobes. The ENC is dominated by R_F; the keeper and the NMOS half's bias
-resistor add about 160 and 170 e in quadrature at tt (enc bench's parts). The start-up figure is set by
-the start-up timer, which closes the far plate switch and releases it 13 to 26 us after power-up. The
-return is set by a kick of csp_out when SW_AUX closes, 1 us after the reset.
+On a 40 pF strip the calibration's 2 V step through C_CAL (2.00, 2.20 and 1.80 pC) starts its reset
+22.0, 19.9 and 26.4 ns after the arm, and 2 pC from the strip 29.2, 28.6 and 29.4 ns after it, while
+the calibration's 1 V baseline step closes SW_AUX 38.4, 39.8 and 36.9 ns after its arm. With the whole
+search from power-up on the transistors (doc/startup_search.rst) the code is one lower at each corner
+(5, 6 and 4), where the 1 pC baseline 0.1 us old is still rejected by 98.13%, 96.34% and 99.96%.
+
+While 20 pC arrives the struck input rises 77, 74 and 89 mV with 10 pF strips and 70, 67 and 80 mV with
+40 pF, and from 100 ns after the event's start it stays within 3.8, 3.3 and 4.6 mV of rest (10 pF). The
+neighbours of a 40 pF strip fall 1.12, 1.01 and 1.33 V, short of their V_th1 (1.45, 1.32 and 1.58 V
+under V_Q); each arms once (one busy pulse) and neither resets nor strobes. The ENC is dominated by R_F;
+the keeper and the NMOS half's bias resistor add about 160 and 170 e in quadrature at tt (enc bench's
+parts). The start-up figure is set by the start-up timer, which closes the far plate switch and releases
+it 13 to 26 us after power-up. The return is set by a kick of csp_out when SW_AUX closes, 1 us after the
+reset.
 
 Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess for the two held nodes
 of the hold. No bench sets C_S's far plate: the keeper holds it, and each event bench prints its distance
@@ -232,9 +245,12 @@ step too small at ibias. The loop-gain benches break the CSP loop at the input g
 coupling capacitor is on the amplifier's side) and the integrator's at the op-amp's inverting input,
 which is why csp and integrator have their own amp_in pins.
 
-The crossings (doc/crossings.rst, made by `make crossings WORKERS=6` on commit e9d9bb8, the present
+The crossings (doc/crossings.rst, made by `make crossings WORKERS=6` on commit 4d06ce4, the present
 circuits) ran every block's shortest bench at ss 85 C 3.0 V, ff -20 C 3.6 V, ff 85 C 3.0 V, ss with bcs
-passives and ff with wcs passives: 35 runs, every row met.
+passives and ff with wcs passives: 35 runs, every row met. The calibration bench, run at the same
+crossings on commit 78d0eb7 outside that page, met its rows there except the 2 pC reset at ff_hot_wcs,
+and xtalk at ff_hot_3v0 found the neighbours of a 40 pF strip resetting; both are listed in
+signoff/pending and described in the design notes.
 
 ## Set-up
 
@@ -270,12 +286,12 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
-CI run 7 (a clean clone of commit f2055bb) took 1052 s and 7,100 s of CPU on the 8-core design machine
-with nothing else running, and CI run 8 (commit 4edc04c) 1079 s and 7,238 s, each ending in SIGNOFF PASS
-for the channel and the core; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). CI run 2 of commit
-3099539, before the keeper, the NMOS half and the neighbours' 5 us reading, took 1029 s and 6,989 s
-there, and the CI machine passed commit ec1eac6, which differs from 3099539 only in documents, in 883 s.
-The three-channel runs now reach 5 us, and every bench is back at reltol=1e-4 after runs that stopped
-with a time step too small (doc/design_notes.rst). Both figures are within the aims of 1,500 s on 8 cores
-and 8,000 s of CPU on this machine. doc/design_notes.rst (Sign-off CPU) gives each bench's CPU at each
-corner, before and after.
+CI run 9 (a clean clone of commit 7a4fed3) took 1,582 s and 11,255 s of CPU, each configuration ending in
+SIGNOFF PASS; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). The same machine ran .ci/run
+on a clean clone of commit ea0925c, the channel before the calibration bench, the search on the
+transistors and the threshold change, in 1,296 s and 8,476 s of CPU right after it, where CI run 7 of
+the same circuits had taken 1,052 s and 7,100 s on the design machine. Both figures of CI run 9 miss the
+aims of 1,500 s on 8 cores and 8,000 s of CPU, and signoff/pending lists them. The added benches account
+for about 1,500 s of the CPU: rejection_40p's start-up search runs eight channel runs of 1.3 us at each
+corner, and the calibration bench one of 4.2 us. doc/design_notes.rst (Sign-off CPU) gives each bench's
+CPU at each corner of earlier runs.

@@ -287,7 +287,9 @@ SIGNOFF PASS is signed off.
 ## Run time
 
 CI run 9 (a clean clone of commit 7a4fed3) took 1,582 s and 11,255 s of CPU, each configuration ending in
-SIGNOFF PASS; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). The same machine ran .ci/run
+SIGNOFF PASS; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). A fresh clone of commit e8c2348,
+which changes only documents after 7a4fed3, ran .ci/run with exit 0 in 1,585 s and 11,364 s of CPU, both
+configurations SIGNOFF PASS and every figure as in CI run 9. The same machine ran .ci/run
 on a clean clone of commit ea0925c, the channel before the calibration bench, the search on the
 transistors and the threshold change, in 1,296 s and 8,476 s of CPU right after it, where CI run 7 of
 the same circuits had taken 1,052 s and 7,100 s on the design machine. Both figures of CI run 9 miss the

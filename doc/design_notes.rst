@@ -1404,6 +1404,21 @@ have an input delay of zero on clk, the 10 ns bound and no hold check.
 Tool traps met
 --------------
 
+**d_cosim outputs inside a time step.** In the power-up search bench (benches/startup_search.py) a 50 ns
+largest step stopped with a time step too small in the supply ramp, and a 10 ns one at hold_en's first
+rise with d_cosim's default 1 ns output delay, and at its fall even with 20 ns. The logic's outputs now
+reach ngspice 20 ns after their clock edge and the largest step is 5 ns; a 2 ns step changed no held
+level by more than 0.007 mV at tt.
+
+**The search's trial register is a bit, not a code.** The power-up search bench's first run printed
+cal_search.sv's trial register as the trial code and failed its own check against the trim pins ("trim
+pins at code 6, the logic at 2"). The wrapper now prints the code on the trim pins, and the page comes
+from the rerun.
+
+**Events of the calibration bench too close.** At the ff_hot_wcs crossing SW_AUX closed after the
+calibration's step at 1.9 us, when the 2 pC event was due, so busy never fell between them and the
+bench's counts and time-out read wrong. The 2 pC event now comes at 2.1 us and the 1 V step at 4.05 us.
+
 **Magic command hidden by a procedure.** A Tcl procedure named snap in the layout script hid Magic's own
 snap command, and the drawing went off grid. It is named on_grid.
 

@@ -96,7 +96,7 @@ Pins
    * - ibias
      - input
      - avdd
-     - 10 uA into the pin
+     - 10 uA from a source with 1 Mohm in parallel
    * - in
      - input
      -
@@ -153,7 +153,10 @@ Operating conditions
    * - Signal
      - positive charge as a current triangle of 25 ns rise and 25 ns fall
    * - Bias
-     - 10 uA into ibias
+     - 10 uA from a source with 1 Mohm in parallel, into ibias
+   * - Supplies at start-up
+     - avdd, dvdd and ibias rise together from zero within 10 us, from a start with the start-up timer
+       run down
    * - cal_in
      - driven through 50 ohm with 25 ns rising edges, every fall over 50 us
    * - Loads
@@ -163,6 +166,16 @@ Operating conditions
 
 The corners are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
 (3.6 V, 85 C, bcs passives).
+
+Start-up needs the supplies to start from zero with the start-up timer run down. The timer is an RC on
+avdd of about 20 us, and its pulse closes the far plate switch and shorts R_F and the resistors of the
+bias filters. A dropout of 20 us leaves the channel off its rest (failing): with avdd, dvdd and ibias
+brought to zero in 1 us, held off for 20 us and brought back in 1 us, the timer's pulse rose no higher
+than 0.21 V (tt) and 0.07 V (ss_cold) after the return, the far plate stayed 1.53 V and 1.34 V under x,
+held by the keeper, and 50 us after the return csp_out lay 277 mV and 160 mV under rest; a 10 pC event
+then read 166% and 159% higher than the same event before the dropout. After 200 us off (tt) the channel
+started normally: csp_out within 0.2 mV of rest and the same event within 0.04%. These are scratch runs
+of the channel harness on commit 01269b7, outside CI.
 
 In an array
 -----------
@@ -378,13 +391,13 @@ stand under tt. The curves below were drawn from the same CI run.
      - 63.5 deg
      - 54.4 deg
      - transistors, loop gain
-   * - Supply power, idle
+   * - Supply power, idle, ibias from 10 uA with 1 Mohm in parallel
      - at most 6 mW
      - 4.42 mW
      - 
      - 
      - transistors, transient
-   * - Idle after the supply ramp
+   * - Idle after a 10 us supply ramp from zero
      - at most 50 us
      - 8.6 us
      - 16.4 us
@@ -486,13 +499,13 @@ stand under tt. The curves below were drawn from the same CI run.
      - 0.20 mV
      - 0.11 mV
      - transistors, operating point
-   * - Supply power, idle, project budget
+   * - Supply power, idle, project budget, ibias from 10 uA with 1 Mohm in parallel
      - at most 4.5 mW
      - 4.42 mW
      - 
      - 
      - transistors, transient
-   * - Held flat-top drift over 120 us
+   * - Held flat-top drift over 120 us, both capacitors tracking from rest, no comparison before
      - at most 0.2 mV
      - 0.0033 mV
      - 0.0017 mV
@@ -564,6 +577,27 @@ stand under tt. The curves below were drawn from the same CI run.
      - 
      - 
      - layout
+
+The two power rows are for the specification's bias source, 10 uA with 1 Mohm in parallel, which
+delivers 9.10 uA at ibias's 0.90 V at tt; every current of the channel scales with it. With an ideal
+10 uA into ibias the idle power is 4.86 mW at tt, over the 4.5 mW budget (failing).
+
+The start-up row is for a 10 us ramp from zero. Its bench ramps avdd and dvdd with the bias source at
+10 V from the start; with ibias ramped together with them the same bench gives 8.6, 16.4 and 5.4 us. A
+30 us ramp at tt misses the row (failing): 50 us after the ramp's end csp_out still lay 81 mV under rest
+and the far plate 8.6 mV under x. A 100 us ramp at tt leaves the reset on for good (failing): the
+timer's pulse rose to only 1.14 V, 36 us into the ramp with avdd at 1.18 V, and 50 us after the ramp's
+end the reset was on, in sat at 0.87 V and busy was high; a 10 pC event then gave no read strobe and
+no flat-top.
+
+The drift row holds with both capacitors tracking from rest and no comparison before. After a
+comparison the held values drift by more than 0.2 mV over 120 us (failing): with a comparison just after
+sampling, held1 and held2 drifted -2.71 and -2.69 mV over the next 120 us at tt, as the StrongARM's
+floating tail, left 0.30 V above its rest, relaxed. signoff/pending lists it.
+
+The figures of these three paragraphs are scratch runs on commit 01269b7, outside CI: the power bench
+with each source, the startup bench with ibias ramped, the channel harness with a slower ramp and a
+10 pC event, and the hold block bench with a comparison after sampling.
 
 The calibration search on the model ends at codes 8, 9 and 7 at tt, ss_cold and ff_hot, where the
 channel's own null of the 10 pC Q0 term lies at 9.2, 10.9 and 7.6, and at codes 5 to 10 over the
@@ -642,8 +676,12 @@ The hold's offset is found by bisection to 0.08 mV with both held nodes forced a
 level, so the sampling switches' charge is left out; in scratch runs at tt and three mismatch samples it
 agreed with a bisection through the switches within 0.06 mV. The held-node drift is read from an operating point of
 the channel, so it includes the 1 Tohm node shunts that the channel's operating point needs (about a third
-of it at tt) and ngspice's gmin across the junctions. The hold block bench, without shunts, gives 0.0033 mV
-over 120 us at tt, so the model's drift is pessimistic. The model's own null of the 10 pC Q0 term
+of it at tt) and ngspice's gmin across the junctions. It is not an upper bound for the values that the
+search compares: the StrongARM's tail floats between comparisons and, after one, relaxes for hundreds of
+us, and its relaxation reaches both held nodes through the input devices (see the held flat-top drift in
+Results). A first held value sampled 65 us after a comparison drifted -0.24 mV in the 63 us to the next
+comparison at tt, against -0.06 mV from the model's drift and 0.0001 mV with no comparison before
+(scratch runs of the hold block on commit 01269b7). The model's own null of the 10 pC Q0 term
 lies at 8.7, 8.3 and 9.8 (CI run 9), against the channel's 9.2, 10.9 and 7.6: 2.6 codes under it at
 ss_cold and 2.2 above it at ff_hot. An earlier run traced about 3% of Q0 at ff_hot to a tail of C_AUX's
 emptying that the channel's aux_out holds at the event and the model's does not; the rest was not

@@ -823,6 +823,61 @@ differences within the sequence lie 0.38 to 3.92 mV above those of injections fr
 most at the first bit, where csp_out was still moving by 0.2 mV over the 5 us before the start.
 Neither was traced further.
 
+Conditions of the bias, the hold and start-up
+---------------------------------------------
+
+Four statements of the README and the datasheet held only under a condition that they did not name.
+The figures below come from scratch runs in build/ on the circuits of commit 01269b7, outside CI and not
+kept as benches: the power bench, the channel harness with its supplies and bias source ramped or
+dropped, and the hold block bench.
+
+**Bias source.** Every bench feeds ibias from 10 V behind 1 Mohm, the specification's 10 uA with 1 Mohm
+in parallel, which delivers 9.10 uA at ibias's 0.90 V at tt. The power bench gives 4.418 mW with it and
+4.859 mW with an ideal 10 uA, over the project's 4.5 mW budget. A 0 V source in each cell's avdd lead
+gave 849, 191, 20.9, 50.2, 206, 11.7 and 9.3 uA (csp, schmitt, sink_bias, lpf, integrator, hold, ctrl),
+1.339 mA in sum, and 936, 210, 23.0, 55.1, 226, 12.8 and 10.2 uA with the ideal source. The README's
+block table had given design values for 10 uA (1.44 mA in sum), which matched neither; it now gives both
+runs. The docs name the source beside the power rows; the budget is not met with an ideal 10 uA.
+
+**Held value after a comparison.** The hold block bench tracks both capacitors from the operating point
+and compares only at its end, so the StrongARM's tail, which floats between comparisons, starts at its
+rest (1.57 V at tt). A comparison leaves it 0.30 V higher, and it relaxes over hundreds of us; through
+the input devices its relaxation moves both held nodes. With a comparison 0.2 us after the second
+sample, held1 and held2 drifted -2.71 and -2.69 mV over the next 120 us (-2.48 mV in the first 63 us),
+against hold_droop's 0.2 mV. In the search each bit samples held1 about 65 us after the previous
+comparison and compares it 63 us later with a fresh held2: held1 then drifted -0.24 mV, against
+0.0001 mV with no comparison before, so the comparison sees the second flat-top 0.24 mV higher than it
+is, which pushes the search toward lower codes. The channel benches' 1 Tohm node shunts hold the tail
+and hide most of this; in the power-up search the held difference lay 0.05 to 0.67 mV above the aux_out
+difference, the same sign, which was not traced further. The datasheet's drift row now names its
+condition, the model's drift is no longer called pessimistic, and signoff/pending lists the drift after a
+comparison. A fix (a tail that is held between comparisons, or inputs that do not couple it to the
+held nodes) was not tried.
+
+**Supply ramp.** The startup bench ramps avdd and dvdd in 10 us, as the specification's idle_us
+defines, with the bias source at 10 V from the start; with the bias source ramped with them it gave
+8.6, 16.4 and 5.4 us at tt, ss_cold and ff_hot, against 8.6, 16.4 and 5.6 us (CI run 9). The start-up timer is an RC on avdd of about
+20 us. With avdd, dvdd and the bias source ramped together from zero at tt and a 10 pC event 50 us after
+the ramp's end: a 10 us ramp left csp_out at 3.1076 V and read 672.8 mV with one busy pulse; a 30 us
+ramp left csp_out 81 mV under that and the far plate 8.6 mV under x, so it misses the 50 us start-up
+row; a 100 us ramp raised the timer's pulse to only 1.14 V, 36 us into the ramp with avdd at 1.18 V, and
+left the reset on for good (in at 0.87 V, busy high, aux_out at 3.30 V, no read strobe for the event).
+The datasheet now gives the ramp as an operating condition.
+
+**Restart after a dropout.** With avdd, dvdd and the bias source brought to zero in 1 us at 80 us,
+held off for 20 us and brought back in 1 us, the timer had not run down: its pulse rose no higher than
+0.21 V (tt) and 0.07 V (ss_cold) after the return. The far plate stayed 1.53 V and 1.34 V under x, held
+by the keeper, and 50 us after the return csp_out lay 277 mV and 160 mV under rest. A 10 pC event then
+read 1,791 mV against 673 mV before the dropout at tt (+166%) and 1,586 mV against 612 mV at ss_cold
+(+159%). After 200 us off at tt the channel came back to within 0.2 mV of rest and read the event within
+0.04%. The datasheet's operating conditions now ask for a start from zero with the timer run down. A
+supply monitor that discharges the timer was not built.
+
+**Time step at ibias on slow ramps.** With a 100 ns largest step every one of these channel runs
+stopped with a time step too small (at ibias, ib_lpf or in ctrl), in a ramp or within 2.5 us of an
+event. With 10 ns the 10 us ramp and both dropouts at tt ran, while the 30 us and 100 us ramps and the
+dropout at ss_cold stopped at ibias; with 5 ns every one ran.
+
 Bench run time
 --------------
 

@@ -321,3 +321,9 @@ channel in an array, 29 to 37 from the review of the channel with C_S, and 38 fr
      - serious
      - V_th1 and vcl tapped from V_REP to avss.
      - calibration bench; rejection_40p_cal
+   * - 39
+     - Ideal 10 uA bias: 4.86 mW idle. 100 us ramp: reset stuck. 20 us dropout: 10 pC reads 166% high.
+       Held1 drifts 0.24 mV after a comparison.
+     - serious
+     - Datasheet names the conditions; drift pending.
+     - scratch runs (design notes)

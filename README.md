@@ -47,18 +47,23 @@ one busy pulse.
 
 ## Blocks
 
-| Cell | Contents | avdd current (tt) |
-|---|---|---|
-| csp | PMOS input (960/1 um, 600 uA) with a PMOS cascode, NMOS half on the fold node (2000/0.5 um, 300 uA, gate AC-coupled to in by 15.9 pF and biased from a replica through 50 Mohm), NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (15 uA from its own low-overdrive bias, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim, a 24 Mohm keeper from the far plate to x | 0.92 mA |
-| schmitt | replicas of the CSP input (at its current density), follower and floor, one rhigh ladder from V_REP to avss for V_th2, V_th3 (0.888 V_REP), V_th1 (0.535 V_REP) and the clamp gate vcl (0.457 V_REP), three comparators and a latch | 206 uA |
-| core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) |
-| sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 22 uA |
-| lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 54 uA |
-| integrator | two-stage op-amp with PMOS inputs at V_AUX0 = 0.64 V, C_AUX 14 pF, SW_AUX | 220 uA |
-| hold | two 2 pF hold capacitors behind T-switches, StrongARM with PMOS inputs (400 um2 each), set-reset latch | 12.5 uA |
-| bias | seven 10 uA NMOS mirror outputs from ibias, 5.4 pF on their shared gate line | 0 |
-| ctrl | sink enables, SW_F and SW_AUX control, arm time-out (35 ns), read strobe (0.6 us after the reset), SW_AUX closing (1.0 us), dvdd level shifters | 10 uA |
-| calinj | 1 pF cap_cmim from cal_in to in | 0 |
+| Cell | Contents | avdd current at tt, ibias from 10 uA with 1 Mohm in parallel | with an ideal 10 uA into ibias |
+|---|---|---|---|
+| csp | PMOS input (960/1 um, 600 uA) with a PMOS cascode, NMOS half on the fold node (2000/0.5 um, 300 uA, gate AC-coupled to in by 15.9 pF and biased from a replica through 50 Mohm), NMOS folded cascode with a 0.6 pF dominant pole, PMOS cascode load, PMOS follower in weak inversion, R_F 2 Mohm rhigh through SW_F (two NMOS in isolated p-wells), filtered bias mirrors; the saturation path: clamp (NMOS on fco), lift (15 uA from its own low-overdrive bias, only while the clamp draws), far plate switch with dummies and its latch, C_S 10.8 pF cap_cmim, a 24 Mohm keeper from the far plate to x | 0.849 mA | 0.936 mA |
+| schmitt | replicas of the CSP input (at its current density), follower and floor, one rhigh ladder from V_REP to avss for V_th2, V_th3 (0.888 V_REP), V_th1 (0.535 V_REP) and the clamp gate vcl (0.457 V_REP), three comparators and a latch | 191 uA | 210 uA |
+| core (drawn) | C_F and C_LPF (four 0.25 pF cap_cmim units each), sink 1 and sink 2 as nine-tenths and one-tenth devices with switching cascodes, 4-bit trim on sink 2 | 0 (20 uA in reset) | 0 |
+| sink_bias | the sinks' gate and cascode bias, the gate switching for both rates and the trim bits, sink 1's second cascode (body on source, kept out of the drawn core) | 20.9 uA | 23.0 uA |
+| lpf | three rppd-cap_cmim sections (9.5 ns in sum at tt) into C_LPF, arm comparator 50 mV below an 8.4 ns RC copy of csp_out | 50.2 uA | 55.1 uA |
+| integrator | two-stage op-amp with PMOS inputs at V_AUX0 = 0.64 V, C_AUX 14 pF, SW_AUX | 206 uA | 226 uA |
+| hold | two 2 pF hold capacitors behind T-switches, StrongARM with PMOS inputs (400 um2 each), set-reset latch | 11.7 uA | 12.8 uA |
+| bias | seven 10 uA NMOS mirror outputs from ibias, 5.4 pF on their shared gate line | 0 | 0 |
+| ctrl | sink enables, SW_F and SW_AUX control, arm time-out (35 ns), read strobe (0.6 us after the reset), SW_AUX closing (1.0 us), dvdd level shifters | 9.3 uA | 10.2 uA |
+| calinj | 1 pF cap_cmim from cal_in to in | 0 | 0 |
+
+The currents in the Contents column are design values for 10 uA into ibias. The last two columns come
+from scratch runs of the power bench at tt on commit 01269b7, with a 0 V source in each cell's avdd lead:
+the specification's bias source, 10 uA with 1 Mohm in parallel, delivers 9.10 uA at ibias's 0.90 V, and
+the cells then draw 1.339 mA in sum (4.42 mW); an ideal 10 uA makes it 1.472 mA (4.86 mW).
 
 Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/netlist/. The channel
 above them is netlist/channel.spice. Its pins are those of the architecture: avdd, avss, dvdd, ibias, in,
@@ -162,8 +167,8 @@ model.
 | csp_phase_margin, 40 pF | at least 55 deg | 73.9 deg | 74.2 deg | 73.7 deg | met |
 | csp_phase_margin_10p | at least 45 deg | 54.7 deg | 53.6 deg | 55.6 deg | met |
 | integrator_phase_margin | at least 45 deg | 59.3 deg | 63.5 deg | 54.4 deg | met |
-| power, idle | at most 6 mW | 4.42 mW |  |  | met |
-| startup, idle after the supply ramp | at most 50 us | 8.6 us | 16.4 us | 5.6 us | met |
+| power, idle, ibias from 10 uA with 1 Mohm in parallel | at most 6 mW | 4.42 mW |  |  | met |
+| startup, idle after a 10 us ramp of avdd and dvdd from zero | at most 50 us | 8.6 us | 16.4 us | 5.6 us | met |
 | model_agreement, model against transistors at 10 pC | at most 2% | 0.40% | 0.43% | 0.48% | met |
 | logic_bench, failed checks | 0 | 0 |  |  | met |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met |
@@ -182,7 +187,7 @@ model.
 | strip_2pc_reset_margin, its reset before the time-out (project) | at least 5 ns | 9.1 ns | 11.2 ns | 7.4 ns | met |
 | calibration_baseline_resets, the calibration's 1 V step (project) | 0 | 0 | 0 | 0 | met |
 | input_stress (project) | at most 3.6 V | 2.74 V | 2.42 V | 3.06 V | met |
-| hold_droop over 120 us (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
+| hold_droop over 120 us, both capacitors tracking from rest, no comparison before (project) | at most 0.2 mV | 0.0033 mV | 0.0017 mV | 0.0486 mV | met |
 | arm_timeout (project) | 28 to 45 ns | 35.8 ns | 36.7 ns | 34.8 ns | met |
 | chain_settling (project) | at most 25 ns | 9.7 ns | 11.6 ns | 8.0 ns | met |
 | in_hold, 20 pC, 10 pF (project) | at most 20 mV | 3.8 mV | 3.3 mV | 4.6 mV | met |
@@ -191,7 +196,7 @@ model.
 | return_rate_flat_top, against the first (project) | at most 0.2% | 0.027% | 0.016% | 0.052% | met |
 | xtalk_shared, 10 pC beside 20 pC, 10 pF (project) | at most 1% | 0.033% | 0.019% | 0.057% | met |
 | far_plate_rest, far plate from x at the operating point (project) | at most 0.25 mV | 0.16 mV | 0.20 mV | 0.11 mV | met |
-| power_budget, idle (project) | at most 4.5 mW | 4.42 mW |  |  | met |
+| power_budget, idle, the same bias source (project) | at most 4.5 mW | 4.42 mW |  |  | met |
 | xtalk_resets, neighbours of 20 pC, resets and strobes (project) | 0 | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | 0 at 10 pF, 0 at 40 pF | met |
 | xtalk_after, neighbour's csp_out 5 us after (project) | at most 10 mV | 1.6 mV at 10 pF, 6.9 mV at 40 pF | 1.4 mV at 10 pF, 6.4 mV at 40 pF | 1.0 mV at 10 pF, 4.2 mV at 40 pF | met |
 | xtalk_after_plate, neighbour's far plate 5 us after (project) | at most 1 mV | 0.50 mV at 10 pF, 0.84 mV at 40 pF | 0.38 mV at 10 pF, 0.89 mV at 40 pF | 0.72 mV at 10 pF, 0.71 mV at 40 pF | met |
@@ -200,11 +205,20 @@ model.
 | core_trim, extracted core alone | at most 0.6% | 0.39% | 0.39% | 0.21% | met |
 | core_area (stretch) | reported | 12,250 um2 | | | |
 
+Three rows hold only under their conditions, and cases outside them were seen to fail (scratch runs at
+tt on commit 01269b7, outside CI; datasheet, Operating conditions and Results). With an ideal 10 uA into
+ibias the idle power is 4.86 mW, over the 4.5 mW budget. A 30 us ramp of avdd, dvdd and ibias misses the
+start-up row (csp_out 81 mV under rest 50 us after the ramp's end), and a 100 us ramp leaves the reset
+on for good. After a comparison the held values drift -2.71 and -2.69 mV over 120 us, against the
+0.2 mV of hold_droop. Start-up also needs the supplies to start from zero with the start-up timer run
+down: a dropout of 20 us leaves the channel off its rest, so that a 10 pC event reads 166% high 50 us
+after the return.
+
 The channel's configuration and the core's both end in SIGNOFF PASS (the core: DRC, LVS, extraction,
 core_trim and the planted layout fault). signoff/pending lists the pile-up pin as not built yet, the
-stretch rejection at ss_cold as unmet, and two cases of the crossings outside CI as unmet (2 pC from a
-40 pF strip at ff_hot_wcs resets 1.0 ns before the time-out, and the neighbours of a 40 pF strip reset
-at ff_hot_3v0). Only a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
+stretch rejection at ss_cold as unmet, the held values' drift after a comparison as unmet, and two
+cases of the crossings outside CI as unmet (2 pC from a 40 pF strip at ff_hot_wcs resets 1.0 ns before
+the time-out, and the neighbours of a 40 pF strip reset at ff_hot_3v0). Only a run whose last line reads SIGNOFF PASS is signed off. The five planted faults
 of the channel are caught: the CSP's pole capacitor by csp_phase_margin_10p, a slip in C_AUX by function,
 a reversed decision in the search by logic_bench, a 5 um gate on the clamp by csp_phase_margin_cs, and a
 keeper ten times too long by far_plate_rest.
@@ -241,7 +255,10 @@ Every whole-channel bench sets a 1 Tohm shunt on each node and a starting guess 
 of the hold. No bench sets C_S's far plate: the keeper holds it, and each event bench prints its distance
 from x at the operating point. The bias source, 10 uA with 1 Mohm in parallel, is written as 10 V behind
 1 Mohm, the same source, because with the ideal current source ngspice stopped some runs with a time
-step too small at ibias. The loop-gain benches break the CSP loop at the input gate (the NMOS half's
+step too small at ibias. The power and startup benches hold it at 10 V from the start while avdd and
+dvdd ramp; with it ramped too, the startup bench gave 8.6, 16.4 and 5.4 us (scratch run, commit
+01269b7). The 1 Tohm shunts also hold the StrongARM's tail between comparisons, which hides most of the
+held values' drift after a comparison. The loop-gain benches break the CSP loop at the input gate (the NMOS half's
 coupling capacitor is on the amplifier's side) and the integrator's at the op-amp's inverting input,
 which is why csp and integrator have their own amp_in pins.
 

@@ -303,14 +303,18 @@ SIGNOFF PASS is signed off.
 
 ## Run time
 
+CI run 10 (a clean clone of commit d241a04, whose circuits and benches are those of CI run 9) took
+1,308 s and 9,188 s of CPU with an empty HOME, exit 0, both configurations SIGNOFF PASS and every
+worst figure of the channel's report as in CI run 9; .ci/run prints both figures (ci_seconds and
+ci_cpu_seconds). Its time is within the aim of 1,500 s on 8 cores and its CPU over the 8,000 s aim.
 CI run 9 (a clean clone of commit 7a4fed3) took 1,582 s and 11,255 s of CPU, each configuration ending in
-SIGNOFF PASS; .ci/run prints both figures (ci_seconds and ci_cpu_seconds). A fresh clone of commit e8c2348,
+SIGNOFF PASS. A fresh clone of commit e8c2348,
 which changes only documents after 7a4fed3, ran .ci/run with exit 0 in 1,585 s and 11,364 s of CPU, both
 configurations SIGNOFF PASS and every figure as in CI run 9. The same machine ran .ci/run
 on a clean clone of commit ea0925c, the channel before the calibration bench, the search on the
 transistors and the threshold change, in 1,296 s and 8,476 s of CPU right after it, where CI run 7 of
-the same circuits had taken 1,052 s and 7,100 s on the design machine. Both figures of CI run 9 miss the
-aims of 1,500 s on 8 cores and 8,000 s of CPU, and signoff/pending lists them. The added benches account
+the same circuits had taken 1,052 s and 7,100 s on the design machine. Both figures of CI run 9 missed
+the aims; the CPU of CI run 10 still does, and signoff/pending lists it. The added benches account
 for about 1,500 s of the CPU: rejection_40p's start-up search runs eight channel runs of 1.3 us at each
 corner, and the calibration bench one of 4.2 us. doc/design_notes.rst (Sign-off CPU) gives each bench's
 CPU at each corner of earlier runs.
